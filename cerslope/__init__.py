@@ -1,0 +1,1 @@
+"""cerslope measurement and model code."""

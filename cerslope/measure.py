@@ -1,0 +1,118 @@
+"""Waveform measurements shared by the benches' post scripts and the model."""
+
+from pathlib import Path
+
+import numpy as np
+
+SPAN_LOW = 0.3
+SPAN_HIGH = 1.5
+LSB = (SPAN_HIGH - SPAN_LOW) / 256
+NO_CROSSING = 511
+
+
+class MeasureError(Exception):
+    """A waveform that can't give the figure asked of it."""
+
+
+def read_columns(path, columns):
+    """Numeric columns of an ngspice wrdata file (time first, wr_singlescale)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(values) != columns:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {columns}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    table = np.array(rows).T
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    if np.any(np.diff(table[0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return table
+
+
+def crossing(time, volts, level, rising=True, after=None):
+    """First time the waveform passes level in the given direction, linearly interpolated."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    above = volts >= level if rising else volts <= level
+    start = 1 if after is None else int(np.searchsorted(time, after)) + 1
+    for index in range(start, len(time)):
+        if above[index] and not above[index - 1]:
+            share = (level - volts[index - 1]) / (volts[index] - volts[index - 1])
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    direction = "rise through" if rising else "fall through"
+    raise MeasureError(f"the waveform does not {direction} {level:g} V")
+
+
+def ramp_fit(time, volts, low=SPAN_LOW, high=SPAN_HIGH, points=4001):
+    """Least-squares line through a rising ramp between two levels, and its worst deviation.
+
+    The ramp is resampled evenly in time first, because the simulator's own steps crowd
+    round the clock edges and would weight those stretches more.
+    """
+    start = crossing(time, volts, low)
+    stop = crossing(time, volts, high, after=start)
+    grid = np.linspace(start, stop, points)
+    ramp = np.interp(grid, time, volts)
+    slope, offset = np.polyfit(grid - start, ramp, 1)
+    if slope <= 0:
+        raise MeasureError("the ramp does not rise over the window")
+    residual = ramp - (offset + slope * (grid - start))
+    return {"slope": slope, "offset": offset, "inl": float(np.max(np.abs(residual))),
+            "start": start, "stop": stop}
+
+
+def slope_change_pct(slope_low_supply, slope_high_supply):
+    """Size of the slope change between the two ends of the supply range, in percent of the first."""
+    if slope_low_supply <= 0 or slope_high_supply <= 0:
+        raise MeasureError("a slope that is not positive")
+    return abs(slope_high_supply - slope_low_supply) / slope_low_supply * 100
+
+
+def read_results(time, valid, over, bits, threshold):
+    """The nine-bit results {over, code} latched at each valid pulse.
+
+    Each pulse is read at its middle, where every bit must sit clearly at a rail.
+    """
+    time, valid, over = (np.asarray(item, float) for item in (time, valid, over))
+    bits = [np.asarray(bit, float) for bit in bits]
+    if len(bits) != 8:
+        raise MeasureError(f"{len(bits)} code bits, expected 8")
+    results, after = [], None
+    while True:
+        try:
+            rise = crossing(time, valid, threshold, True, after)
+        except MeasureError:
+            break
+        try:
+            fall = crossing(time, valid, threshold, False, rise)
+        except MeasureError:
+            raise MeasureError(f"the valid pulse at {rise:.4g} s never ends") from None
+        middle = (rise + fall) / 2
+        value = 0
+        for weight, wave in enumerate([*bits, over]):
+            level = float(np.interp(middle, time, wave))
+            if abs(level - threshold) < threshold / 2:
+                raise MeasureError(f"bit {weight} sits at {level:.3g} V at {middle:.4g} s")
+            value |= (level > threshold) << weight
+        results.append((middle, value))
+        after = fall
+    return results
+
+
+def spread(values):
+    """Largest less smallest of a set of codes."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no codes to compare")
+    return max(values) - min(values)
