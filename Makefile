@@ -1,0 +1,52 @@
+# cerslope build and checks
+
+SHELL := /bin/bash
+SYSTEM_PYTHON ?= /usr/bin/python3
+PYTHON := build/venv/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := typical slow fast
+SIM_BENCHES := ramp_inl ramp_supply comp_delay level_shift convert ripple
+
+.PHONY: all typ test pytest logic signoff pending corners clean
+
+all: typ
+
+include rtl/rules.mk
+
+build/venv/.done: requirements.txt
+	rm -rf build/venv
+	$(SYSTEM_PYTHON) -m venv build/venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# codes for 0.45, 0.9 and 1.35 V at typical
+typ: build/venv/.done build/cosim/cerslope_cosim.so
+	signoff sim signoff/cerslope.toml convert --corner typical | tee build/typ.log
+	$(PYTHON) -m cerslope.typ build/typ.log
+
+pytest: build/venv/.done
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	sh scripts/logic_bench.sh
+
+signoff: build/venv/.done build/cosim/cerslope_cosim.so build/ctrl/cerslope_ctrl_gates.sp
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/signoff_$$(basename $$config .toml).log; \
+	  code=$${PIPESTATUS[0]}; [ $$code -eq 0 ] || status=$$code; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending (not met or not built yet):"
+	@cat signoff/pending
+
+test: pytest logic signoff pending
+
+# every simulated bench at each corner, outside CI
+corners: build/venv/.done build/cosim/cerslope_cosim.so
+	@for corner in $(CORNERS); do for bench in $(SIM_BENCHES); do \
+	  signoff sim signoff/cerslope.toml $$bench --corner $$corner || exit 1; \
+	done; done
+
+clean:
+	rm -rf build

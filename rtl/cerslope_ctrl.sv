@@ -1,0 +1,114 @@
+// Conversion control of the single-slope converter. A counter steps through a
+// frame of 288 cycles and drives the sample, reset and charge phases from
+// flops. The comparator passes a two-flop synchroniser, and the first low seen
+// during the charge phase, less the synchroniser's two cycles, is the result.
+// The nine-bit result {over, code} is 511 if the ramp never crossed and is
+// updated, with a one-cycle valid pulse, at the edge that begins cycle 287.
+
+module cerslope_ctrl (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       comp,
+  output logic       sample,
+  output logic       reset,
+  output logic       charge,
+  output logic [7:0] code,
+  output logic       over,
+  output logic       valid
+);
+
+  localparam int unsigned FRAME_LAST    = 287;
+  localparam int unsigned SAMPLE_LAST   = 2;
+  localparam int unsigned RESET_LAST    = 3;
+  localparam int unsigned CHARGE_FIRST  = 5;
+  localparam int unsigned LATENCY       = 2;
+  localparam logic [8:0]  NO_CROSSING   = 9'd511;
+
+  // reset synchroniser
+  logic rst_meta, rst_sync_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      rst_meta   <= 1'b0;
+      rst_sync_n <= 1'b0;
+    end else begin
+      rst_meta   <= 1'b1;
+      rst_sync_n <= rst_meta;
+    end
+
+  // comparator synchroniser
+  logic comp_meta, comp_sync;
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      comp_meta <= 1'b0;
+      comp_sync <= 1'b0;
+    end else begin
+      comp_meta <= comp;
+      comp_sync <= comp_meta;
+    end
+
+  // frame counter
+  // The counter holds the cycle that the next edge begins, so that its reset
+  // value of 0 starts the first frame at the first edge after reset.
+  logic [8:0] upcoming;
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n)
+      upcoming <= '0;
+    else if (upcoming == 9'(FRAME_LAST))
+      upcoming <= '0;
+    else
+      upcoming <= upcoming + 9'd1;
+
+  // phases
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      sample <= 1'b0;
+      reset  <= 1'b1;
+      charge <= 1'b0;
+    end else begin
+      sample <= upcoming <= 9'(SAMPLE_LAST);
+      reset  <= upcoming <= 9'(RESET_LAST);
+      charge <= upcoming >= 9'(CHARGE_FIRST);
+    end
+
+  // crossing search
+  // Edge j of the charge phase begins cycle 5 + j and looks at comp_sync as
+  // it stood before the edge. A low at j <= 2 reads 0 rather than wrapping.
+  logic       found;
+  logic [8:0] crossing;
+  logic       first_low;
+  logic [8:0] latched;
+  logic [8:0] result;
+
+  assign first_low = upcoming >= 9'(CHARGE_FIRST) && !found && !comp_sync;
+  assign latched   = upcoming <= 9'(CHARGE_FIRST + LATENCY) ? 9'd0
+                   : upcoming - 9'(CHARGE_FIRST + LATENCY);
+  assign result    = first_low ? latched : crossing;
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      found    <= 1'b0;
+      crossing <= '0;
+    end else if (upcoming == 9'd0) begin
+      found    <= 1'b0;
+      crossing <= NO_CROSSING;
+    end else if (first_low) begin
+      found    <= 1'b1;
+      crossing <= latched;
+    end
+
+  // result
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      code  <= '0;
+      over  <= 1'b0;
+      valid <= 1'b0;
+    end else begin
+      valid <= upcoming == 9'(FRAME_LAST);
+      if (upcoming == 9'(FRAME_LAST))
+        {over, code} <= result;
+    end
+
+endmodule

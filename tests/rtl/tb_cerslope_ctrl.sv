@@ -1,0 +1,159 @@
+// Self-checking testbench of cerslope_ctrl
+`timescale 1ns/1ps
+
+module tb_cerslope_ctrl;
+
+  localparam realtime PERIOD = 50ns;
+  localparam int      FRAME  = 288;
+  localparam realtime NONE   = -1ns;
+
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       comp = 1'b1;
+  logic       sample, reset, charge, over, valid;
+  logic [7:0] code;
+
+  cerslope_ctrl dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  int failures = 0;
+
+  task automatic fail(input string what);
+    failures++;
+    $display("FAIL %s at %0.1f ns", what, $realtime);
+  endtask
+
+  // Icarus gives $isunknown of a concatenation as 1, so reduce with xor
+  function automatic bit unknown();
+    return ^{sample, reset, charge, code, over, valid} === 1'bx;
+  endfunction
+
+  // frame checker
+  // The third edge after rst_n rises must begin cycle 0 of the first frame.
+  logic       released = 1'b0;
+  int         edges = 0;
+  int         cycle = -1;
+  logic [8:0] held = '0;
+  logic [8:0] reported;
+  event       frame_begun, result_out;
+
+  always @(posedge clk) begin
+    if (released) begin
+      edges++;
+      cycle = edges >= 3 ? (edges - 3) % FRAME : -1;
+      if (cycle == 0)
+        ->frame_begun;
+    end
+
+    #1ns;
+    if (unknown())
+      fail("unknown output");
+    if (cycle < 0) begin
+      if (sample !== 1'b0 || reset !== 1'b1 || charge !== 1'b0 || valid !== 1'b0
+          || {over, code} !== 9'd0)
+        fail("reset state");
+    end else begin
+      if (sample !== (cycle <= 2))
+        fail($sformatf("sample in cycle %0d", cycle));
+      if (reset !== (cycle <= 3))
+        fail($sformatf("reset in cycle %0d", cycle));
+      if (charge !== (cycle >= 5))
+        fail($sformatf("charge in cycle %0d", cycle));
+      if (valid !== (cycle == FRAME - 1))
+        fail($sformatf("valid in cycle %0d", cycle));
+      if (cycle == FRAME - 1) begin
+        held     = {over, code};
+        reported = {over, code};
+        ->result_out;
+      end else if ({over, code} !== held) begin
+        fail($sformatf("result changed in cycle %0d", cycle));
+      end
+    end
+  end
+
+  // cases
+  // Times are from the edge that begins cycle 0. A fall at charge edge j is
+  // placed 17 ns before the edge that begins cycle 3 + j, so the synchroniser
+  // first shows it low to edge j.
+  function automatic realtime at_j(input int j);
+    return (3 + j) * PERIOD - 17ns;
+  endfunction
+
+  task automatic run_case(input string name, input bit raise, input realtime fall,
+                          input realtime rise, input realtime refall,
+                          input int expected);
+    realtime start;
+    string   verdict;
+
+    @(frame_begun);
+    start = $realtime;
+    if (raise)
+      #3ns comp = 1'b1;
+    if (fall >= 0ns) begin
+      #(start + fall - $realtime) comp = 1'b0;
+      if (rise >= 0ns) begin
+        #(start + rise - $realtime) comp = 1'b1;
+        #(start + refall - $realtime) comp = 1'b0;
+      end
+    end
+
+    @(result_out);
+    if (reported !== 9'(expected))
+      fail($sformatf("case %s", name));
+    verdict = reported === 9'(expected) ? "ok" : "FAIL";
+    $display("case %s result %0d expected %0d %s", name, reported, expected, verdict);
+  endtask
+
+  // stimulus
+  bit reset_ok;
+
+  // rst_n starts unknown, because a flop sees no negedge from an initial 0
+  initial begin
+    #1ns rst_n = 1'b0;
+    #99ns;
+    if (unknown() || reset !== 1'b1
+        || {sample, charge, valid, over, code} !== '0)
+      fail("state while rst_n is low");
+
+    #37.3ns rst_n = 1'b1;
+    released = 1'b1;
+
+    run_case("high_all_frame",  1, NONE,                 NONE,     NONE,       511);
+    run_case("fall_j130",       1, at_j(130),            NONE,     NONE,       128);
+    run_case("fall_j282",       1, at_j(282),            NONE,     NONE,       280);
+    run_case("low_all_frame",   0, NONE,                 NONE,     NONE,         0);
+    run_case("fall_in_sample",  1, 1 * PERIOD + 11ns,    NONE,     NONE,         0);
+    run_case("fall_in_hold",    1, 3 * PERIOD + 20ns,    NONE,     NONE,         0);
+    run_case("fall_in_release", 1, 4 * PERIOD + 31ns,    NONE,     NONE,         0);
+    run_case("low_at_charge",   1, 5 * PERIOD - 3ns,     NONE,     NONE,         0);
+    run_case("fall_j0",         1, at_j(0),              NONE,     NONE,         0);
+    run_case("fall_j1",         1, at_j(1),              NONE,     NONE,         0);
+    run_case("fall_j2",         1, at_j(2),              NONE,     NONE,         0);
+    run_case("fall_j3",         1, at_j(3),              NONE,     NONE,         1);
+    run_case("fall_j257",       1, at_j(257),            NONE,     NONE,       255);
+    run_case("fall_j258",       1, at_j(258),            NONE,     NONE,       256);
+    run_case("fall_j283",       1, at_j(283),            NONE,     NONE,       511);
+    run_case("fall_before_edge", 1, 103 * PERIOD - 0.3ns, NONE,    NONE,        98);
+    run_case("fall_after_edge", 1, 103 * PERIOD + 0.3ns, NONE,     NONE,        99);
+    run_case("fall_rise_fall",  1, at_j(40) + 3.7ns,     at_j(60), at_j(100),   38);
+    run_case("fall_j0_again",   1, at_j(0) + 9.1ns,      NONE,     NONE,         0);
+
+    // asynchronous reset assertion
+    #(PERIOD * 40 + 7.7ns) rst_n = 1'b0;
+    released = 1'b0;
+    #2ns;
+    reset_ok = sample === 1'b0 && reset === 1'b1 && charge === 1'b0 && valid === 1'b0
+               && {over, code} === 9'd0;
+    if (!reset_ok)
+      fail("asynchronous reset");
+    if (reset_ok)
+      $display("case async_reset ok");
+    else
+      $display("case async_reset FAIL");
+
+    $display("bench_failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
