@@ -1,9 +1,8 @@
 // Conversion control of the single-slope converter. A counter steps through a
-// frame of 288 cycles and drives the sample, reset and charge phases from
-// flops. The comparator passes a two-flop synchroniser, and the first low seen
-// during the charge phase, less the synchroniser's two cycles, is the result.
-// The nine-bit result {over, code} is 511 if the ramp never crossed and is
-// updated, with a one-cycle valid pulse, at the edge that begins cycle 287.
+// frame of 288 cycles and drives the sample, reset and charge phases from flops.
+// The comparator passes a two-flop synchroniser, and the first low seen in the
+// charge phase, less the synchroniser's two cycles, becomes the nine-bit result
+// {over, code}, or 511 if the ramp never crossed, at the edge that begins cycle 287.
 
 module cerslope_ctrl (
   input  logic       clk,

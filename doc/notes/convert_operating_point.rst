@@ -1,0 +1,35 @@
+Converter benches failed at the operating point
+===============================================
+
+Symptom
+-------
+
+The first convert run stopped before its first time step with "Transient
+op failed, timestep too small". Gmin and source stepping both failed, and
+every node voltage was reported as nan. The block benches of the same
+circuits converged.
+
+Cause
+-----
+
+At the operating point the track-and-hold switch is open and the ramp is
+neither reset nor charged, so the hold node and vramp are tied to nothing
+but capacitors and off transistors. With the comparator's gain between
+them, Newton iterations on those two nodes did not settle. Removing the
+kit buffer behind level_down, or forcing sample and reset on with ideal
+sources, each let it converge, which pointed at the floating inputs rather
+than at any one block.
+
+Fix
+---
+
+The harness starts both nodes at the 0.3 V ramp start level with an
+initial condition (``.ic``). The operating point then converges, and the
+first frame overwrites both within its sample and reset phases.
+
+A second stall came 29 us into the first full convert run, at the start
+of the third frame, with "Timestep too small" on the vdda source's
+branch. The supplies reached the circuit through 1 Ohm with nothing on
+the supply nodes, so every shifter edge moved them by its whole charge.
+The harness now puts 100 pF of decoupling on vdda and on vddd, as the
+chip's own supply network will have, and the run went through.
