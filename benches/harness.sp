@@ -53,7 +53,7 @@ ACTRL [comp_d rst_d clk_d] [code7_d code6_d code5_d code4_d code3_d code2_d code
 
 * phases through kit inverter pairs to the shifters
 ABRIDGEPH [sample_d reset_d charge_d] [sample_x reset_x charge_x] bridge_phase
-.model bridge_phase dac_bridge(out_low=0 out_high={vddd} t_rise=0.2n t_fall=0.2n)
+.model bridge_phase dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
 XINVS1 sample_y sample_x vddd 0 sg13g2_inv_1
 XINVS2 sample_a sample_y vddd 0 sg13g2_inv_1
 XINVR1 reset_y reset_x vddd 0 sg13g2_inv_1

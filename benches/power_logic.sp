@@ -50,8 +50,9 @@ xwire_code7 code7 0 cparasitic c=5f
 xwire_over over 0 cparasitic c=5f
 xwire_valid valid 0 cparasitic c=5f
 
-* The trapezoidal rule stopped on the clk node near 11.4 us with a 5 ns step.
-.option method=gear
+* With reltol=1e-3 the run stopped on a timestep too small at a clock edge
+* (clk or clk_in, 6 to 11 us), with either integration method.
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -29,7 +29,11 @@ first frame overwrites both within its sample and reset phases.
 
 A second stall came 29 us into the first full convert run, at the start
 of the third frame, with "Timestep too small" on the vdda source's
-branch. The supplies reached the circuit through 1 Ohm with nothing on
-the supply nodes, so every shifter edge moved them by its whole charge.
-The harness now puts 100 pF of decoupling on vdda and on vddd, as the
-chip's own supply network will have, and the run went through.
+branch, and a third at the start of the fourth frame on vddd's. The
+supplies reached the circuit through 1 Ohm with nothing on the supply
+nodes, and the bridges that drive the phase inverters switched in 0.2 ns,
+so every frame edge moved both supplies by the whole switching charge of
+three shifters at once. The harness now puts 100 pF of decoupling on vdda
+and on vddd, as the chip's own supply network will have, and the phase
+bridges switch in 1 ns like any other gate input. The five-frame run then
+went through in 322 CPU seconds at typical.

@@ -1,0 +1,120 @@
+# cerslope
+
+cerslope is an 8-bit single-slope ADC for IHP SG13G2. It converts at
+69.4 kS/s from a 20 MHz clock, 288 cycles a conversion, over a 0.3 to 1.5 V
+input span (1 LSB is 4.6875 mV). The analog blocks are sg13_hv MOS on a
+3.3 V supply, and the conversion control is SystemVerilog for
+sg13g2_stdcell at 1.2 V.
+
+A track-and-hold samples the input on 2 pF. A capacitor array is reset to
+the 0.3 V start level and then charged by a constant current of 0.9375 uA,
+so the ramp rises by one LSB a clock. The comparator watches the ramp cross
+the held input while the control counts clock edges, and the count at the
+crossing is the code. The ramp current comes from a wide-swing cascode PMOS
+mirror with long current sources and wide, low-overdrive cascodes, which
+keeps the slope flat over the whole ramp and over the 3.0 to 3.6 V supply.
+Everything else is deliberately plain.
+
+```
+                 sample_h/_hb
+                      |
+   vin ──[ th: TG into 2 pF ]── hold ───────────── inp ┌────────────┐ comp_h ┌────────────┐
+                                                       │ comparator ├───────►│ level_down ├── comp ─┐
+   iref ──[ ramp: cascode mirror ]─┬─ vramp ──────inn ─┤  2 stages  │        └────────────┘         │
+             charge_h/_hb │        │       icomp ─ibias┤ + inverter │                               ▼
+                          │   [ ramp_reset: NMOS switch,            └────────────┘        ┌───────────────┐
+                          │     9.9 pF cap_cmim array ]── vstart                          │ cerslope_ctrl │◄─ clk
+                          │        │ reset_h                                              │  1.2 V logic  │◄─ rst_n
+                          └────────┴──────────[ level_up x3 ]◄── sample, reset, charge ───┤               │
+                                                                                          └───────┬───────┘
+                                                                                  code[7:0], over, valid
+```
+
+## Getting started
+
+Two commands do all set-up on a fresh machine of the project's kind:
+
+| command | what it does |
+|---|---|
+| `make typ` | builds the Python environment and the co-simulation library, runs the whole converter on transistors with the RTL at typical, and prints the codes for 0.45, 0.9 and 1.35 V |
+| `make test` | runs the measurement tests, the RTL testbench and `signoff run` on every configuration in `signoff/`, and prints the pending list |
+
+`.ci/run` installs what is missing and calls `make test`. `make corners`
+runs every simulated bench at each corner outside CI.
+
+The project needs these tools on the machine: ngspice 45 with XSPICE and
+`vlnggen`, Verilator, Icarus Verilog, Yosys with `read_slang`, the IHP
+SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`, and `signoff`.
+`signoff` is the project's sign-off command. It runs every bench at the
+specification's corners and judges each figure against the locked limits
+in `signoff/cerslope.limits.toml`. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list, `signoff/pending`.
+
+## Conversion
+
+The control divides each frame of 288 cycles into phases. Every phase edge
+is one clock from the next, so level-shifter skew can never overlap
+sampling, reset and charging.
+
+| frame cycle | sample | reset | charge | what happens |
+|---|---|---|---|---|
+| 0 to 2 | 1 | 1 | 0 | hold node tracks vin, ramp array returns to vstart, ramp current is steered into vstart |
+| 3 | 0 | 1 | 0 | input held |
+| 4 | 0 | 0 | 0 | ramp released at vstart |
+| 5 to 287 | 0 | 0 | 1 | ramp rises about 1 LSB a cycle for 283 cycles |
+
+The comparator output is high while the ramp is below the held input. It
+passes a two-flop synchroniser. We number the clock edges of the charge
+phase from j = 0, the edge that raises charge, to j = 282, and the result
+is j - 2 at the first edge that sees the synchronised comparator low. The
+two cycles are the synchroniser's latency and are never fitted. A first
+low at j of 2 or less gives 0, so an input at or below the ramp start
+never wraps to full scale. With no crossing at all the result is 511.
+
+The result is an unclipped nine-bit value `{over, code}` from 0 to 280.
+The typical ramp is made 1 % fast (9.9 pF on vramp in all), so a 1.5 V
+input converts near 255 at typical and still converts within the charge
+phase at the slow corner, where the capacitors are 10 % large. The user's
+two-point end-point fit then sees both ends of the span at every corner.
+Codes above 255 set `over`.
+
+| port | direction | meaning |
+|---|---|---|
+| clk | in | 20 MHz conversion clock |
+| rst_n | in | asynchronous reset, active low, released through a synchroniser |
+| comp | in | comparator decision, asynchronous |
+| sample, reset, charge | out | phases of the table above, each from a flop |
+| code[7:0] | out | low eight bits of the last result, held for a frame |
+| over | out | ninth bit of the last result (result of 256 or more) |
+| valid | out | one-cycle pulse at cycle 287 when the result updates |
+
+After reset the outputs are sample 0, reset 1, charge 0, code 0, over 0 and
+valid 0, and the first frame starts at the third clock edge after the
+release.
+
+## Blocks
+
+| block | file | job |
+|---|---|---|
+| th | `circuits/th.sp` | transmission gate into 2 pF of cap_cmim |
+| ramp | `circuits/ramp.sp` | cascode mirror from iref, cascode bias branch, gate-line filter to vdda, steering pair, 1.875 uA comparator bias leg |
+| ramp_reset | `circuits/ramp_reset.sp` | 16 cap_cmim units and the NMOS reset switch to vstart |
+| comparator | `circuits/comparator.sp` | PMOS input pair, NMOS mirror load, NMOS common-source second stage, output inverter |
+| level_up | `circuits/level_up.sp` | 1.2 V to 3.3 V, both output polarities |
+| level_down | `circuits/level_down.sp` | 3.3 V to 1.2 V |
+| cerslope | `circuits/cerslope.sp` | analog top with estimated wire loads, included by the converter benches |
+| cerslope_ctrl | `rtl/cerslope_ctrl.sv` | conversion control |
+
+The bench supplies iref as a 0.9375 uA sink with 1 GOhm and 0.5 pF across
+it, vstart as 0.3 V behind 100 Ohm, and the clock. Design failures met so
+far, with cause and fix, are in `doc/notes/`, and the review findings are
+in `doc/design_review.rst`.
+
+## Results
+
+RESULTS_TABLE
+
+## Benches
+
+BENCH_TABLE
