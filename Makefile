@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := typical slow fast
 SIM_BENCHES := ramp_inl ramp_supply comp_delay level_shift convert ripple
 
-.PHONY: all typ test pytest logic signoff pending corners clean
+.PHONY: all typ test pytest signoff pending corners clean
 
 all: typ
 
@@ -27,20 +27,17 @@ typ: build/venv/.done build/cosim/cerslope_cosim.so
 pytest: build/venv/.done
 	$(PYTHON) -m pytest -q tests
 
-logic:
-	sh scripts/logic_bench.sh
-
 signoff: build/venv/.done build/cosim/cerslope_cosim.so build/ctrl/cerslope_ctrl_gates.sp
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff_$$(basename $$config .toml).log; \
 	  code=$${PIPESTATUS[0]}; [ $$code -eq 0 ] || status=$$code; \
-	done; exit $$status
+	done; $(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "signoff/pending (not met or not built yet):"
 	@cat signoff/pending
 
-test: pytest logic signoff pending
+test: pytest logic-bench signoff
 
 # every simulated bench at each corner, outside CI
 corners: build/venv/.done build/cosim/cerslope_cosim.so

@@ -117,5 +117,7 @@ pending list (``signoff/pending``).
        steps vin to the far end of the span when the ramp starts, so the
        code rows judge the hold.
      - Rows ``typ_code_045``, ``typ_code_090``, ``typ_code_135``,
-       ``code_mid``, ``zero_030`` and ``top_150``. Droop at 125 C is judged
-       only through ``code_mid`` at the fast corner.
+       ``code_mid``, ``zero_030`` and ``top_150``. A convert run at typical
+       on a copy with the two gates swapped read 254 for 0.45 V and 2 for
+       0.9 V, so four code rows failed. Droop at 125 C is judged only
+       through ``code_mid`` at the fast corner.

@@ -113,8 +113,64 @@ in `doc/design_review.rst`.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/cerslope.toml` of this
+revision's circuits on 2026-12-25. Every block is simulated from its
+schematic netlist with estimated wire loads, and no layout is drawn yet.
+"Transistors with logic" means the whole converter on transistors with the
+control's RTL in d_cosim. The model rows have no model yet.
+
+| row | limit | typical | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| ramp_inl (mV) | at most 2.3 | 0.116 | 0.094 | 0.154 | schematic, ramp bench | met |
+| ramp_supply, slope change (%) | at most 1 | 0.070 | 0.066 | 0.078 | schematic, ramp bench | met |
+| ripple_code (LSB) | at most 1 | 0 | 0 | not run | transistors with logic | met |
+| code_mid, 0.9 V | 102 to 154 | 128 | 140 | 115 | transistors with logic | met |
+| power (uW) | at most 360 | 96.3 | not run | not run | transistors, gate netlist for the control | met |
+| typ_code_045 | 26 to 38 | 32 | | | transistors with logic | met |
+| typ_code_090 | 122 to 134 | 128 | | | transistors with logic | met |
+| typ_code_135 | 218 to 230 | 223 | | | transistors with logic | met |
+| comp_delay (ns), worst of 5 points at -40 and 125 C | at most 40 | 16.9 | 17.2 | 16.4 | schematic | met |
+| comp_delay_mismatch (ns), 16 samples | at most 40 | 17.2 | | | schematic | met |
+| model_agreement (LSB) | at most 0.25 | | | | model | not built |
+| dnl (LSB), stretch | at most 0.5 | | | | model | not built |
+| noise (LSB rms), stretch | at most 0.2 | | | | model | not built |
+| logic_bench (failures) | 0 | 0 | | | RTL in Icarus | met |
+| logic_reset (outputs) | 0 | | | | Icarus | not built |
+| flow_setup, flow_hold, flow_route | slack at least 0, no violation | | | | OpenROAD flow | not built |
+| zero_030, 0.30 V | at most 3 | 0 | 0 | 0 | transistors with logic | met |
+| top_150, 1.5 V crossed | at least 1 | 1 (code 255) | 1 (code 280) | 1 (code 230) | transistors with logic | met |
+| level_up edges (ns) | at most 5 | 0.99 | 1.68 | 0.81 | schematic | met |
+| level_down edges (ns) | at most 5 | 0.48 | 0.74 | 0.41 | schematic | met |
+
+The last four rows are the project's own. The power figure is 73.7 uW from
+the converter frame (vdda, with shifters and interface cells on vddd) and
+22.6 uW from the control's gate netlist. Other figures printed by the
+benches at typical: ramp current ripple for 50 mVpp at 1 MHz on vdda is
+0.15 % (0.21 % at fast), the comparator's own coupling from vdda is a
+further 0.37 % of the ramp current, reset settles from 1.75 V to 0.1 LSB
+in 65 ns, and the comparator draws 21.6 uA. Over the 16 mismatch samples
+the comparator offset reaches 38.5 mV (about 16 mV rms), which moves every
+code and is removed by the user's end-point fit. The margin that leaves at
+the top of the span is on the pending list.
+
+The rows not met or not built are listed with their reasons in
+`signoff/pending`, which `make test` prints.
 
 ## Benches
 
-BENCH_TABLE
+CPU time of one run of each bench at typical, one ngspice thread, taken
+from the same sign-off run.
+
+| bench | what it runs | CPU time a run |
+|---|---|---|
+| ramp_inl | ramp, array and comparator load, 290 charge cycles | 1 s |
+| ramp_supply | the ramp at 3.0 and 3.6 V, and an .ac run from vdda | 3 s |
+| comp_delay | five comparators on a nominal ramp, with DC trip points | 6 s (22 runs) |
+| level_shift | both shifters with kit-cell drivers and loads | 2 s |
+| convert | whole converter with the RTL, five conversions | 5.4 min (1.1 min a conversion) |
+| ripple | whole converter with the RTL, four conversions with supply ripple | 4.5 min |
+| power | the converter frame and the control's gate netlist side by side | 29 min (gate netlist), about 1 min (frame) |
+| logic | RTL testbench in Icarus | under 1 s |
+
+The gate-level power deck takes 29 CPU minutes against its 20-minute
+budget. A whole `signoff run` took 28 minutes on 6 cores.
