@@ -50,9 +50,11 @@ xwire_code7 code7 0 cparasitic c=5f
 xwire_over over 0 cparasitic c=5f
 xwire_valid valid 0 cparasitic c=5f
 
-* With reltol=1e-3 the run stopped on a timestep too small at a clock edge
-* (clk or clk_in, 6 to 11 us), with either integration method.
-.option method=gear reltol=1e-4
+* KLU is selected because Sparse 1.3 spent about 160 s of the frame factoring.
+* reltol is raised from 1e-4 to 3e-4, which saves a third of the Newton
+* iterations and reads about 1 % more power. At 5e-4 and above the run stops
+* on a timestep too small at a clock edge (clk or clk_in, 6 to 11 us).
+.option method=gear klu reltol=3e-4
 
 .control
 set num_threads=1

@@ -11,9 +11,39 @@ minutes a frame. The step is now 5 ns. Over the first microsecond this gives
 With reltol 1e-3 the deck ran twice as fast, but every run stopped with a
 timestep too small at a clock edge: on ``clk`` at 11.4 us with the trapezoidal
 rule, and on ``clk_in`` at 6.0 us with gear. Neither ``itl4=50`` nor 5 fF on
-``clk_in`` helped. The deck therefore sets ``method=gear reltol=1e-4``, the
+``clk_in`` helped. The deck therefore kept ``method=gear reltol=1e-4``, the
 same as the sign-off header.
 
 At that setting a full frame takes 1729 CPU seconds (29 minutes), which is
 above the deck's budget of 20 CPU minutes. It reads 22.59 uW and the gate
 netlist returns code 128 for the 0.9 V crossing.
+
+Almost all of that time is spent evaluating the PSP transistors, about 9.5 ms
+for every Newton iteration, so only fewer iterations help much. We compared
+settings over the first 1.24 us (table below). The step size at the clock
+edges is set by the charge truncation error, and ``trtol``, ``chgtol`` and
+``reltol`` all trade iterations for power. Raising ``reltol`` gives the best
+trade, and KLU removes most of the factor time. Driving ``clk_in`` straight
+from the source, without the 100 Ohm resistor, changed neither the iterations
+nor the power. A 25 ns maximum step stopped on a timestep too small in the
+clock buffer.
+
+===============================  ==========  ===========  ==========
+Setting (gear unless noted)      Iterations  CPU seconds  Power (uW)
+===============================  ==========  ===========  ==========
+reltol 1e-4                      13248       151          22.81
+reltol 1e-4, KLU                 13244       123          22.81
+reltol 1e-4, KLU, trapezoidal    9693        94           23.13
+reltol 1e-4, KLU, trtol 20       9343        89           23.24
+reltol 1e-4, KLU, chgtol 1e-13   7193        76           23.59
+reltol 2e-4, KLU                 11100       120          22.84
+reltol 3e-4, KLU                 9153        88           23.08
+reltol 4e-4, KLU                 8821        89           23.15
+reltol 5e-4, KLU                 8024        80           23.44
+===============================  ==========  ===========  ==========
+
+The deck now sets ``method=gear klu reltol=3e-4``. A full frame takes 1133
+CPU seconds (19 minutes, with two other runs on the machine), reads 22.87 uW,
+which is 1.3 % above the reltol 1e-4 result, and returns code 128. This is
+within the 20 minute budget but not below 15 minutes. With ``reltol=5e-4`` the
+full frame stopped on a timestep too small on ``clk_in`` at 9.9 us.

@@ -156,7 +156,7 @@ the top of the span is on the pending list.
 The rows not met or not built are listed with their reasons in
 `signoff/pending`, which `make test` prints.
 
-## Benches
+### Bench run times
 
 CPU time of one run of each bench at typical, one ngspice thread, taken
 from the same sign-off run.
@@ -169,8 +169,9 @@ from the same sign-off run.
 | level_shift | both shifters with kit-cell drivers and loads | 2 s |
 | convert | whole converter with the RTL, five conversions | 5.4 min (1.1 min a conversion) |
 | ripple | whole converter with the RTL, four conversions with supply ripple | 4.5 min |
-| power | the converter frame and the control's gate netlist side by side | 29 min (gate netlist), about 1 min (frame) |
+| power | the converter frame and the control's gate netlist side by side | 19 min (gate netlist), about 1 min (frame) |
 | logic | RTL testbench in Icarus | under 1 s |
 
-The gate-level power deck takes 29 CPU minutes against its 20-minute
-budget. A whole `signoff run` took 28 minutes on 6 cores.
+The gate-level power deck runs with KLU and a relative tolerance of 3e-4,
+which brought it from 29 to 19 CPU minutes and moved its figure by 1.3 %
+(see `doc/notes/ctrl_power_deck.rst`).
