@@ -113,8 +113,9 @@ in `doc/design_review.rst`.
 
 ## Results
 
-All figures below come from one `signoff run signoff/cerslope.toml` of this
-revision's circuits on 2026-12-25. Every block is simulated from its
+All figures below come from the `signoff run signoff/cerslope.toml` that
+`make test` made in a clean clone of this revision's circuits on
+2026-12-25. Every block is simulated from its
 schematic netlist with estimated wire loads, and no layout is drawn yet.
 "Transistors with logic" means the whole converter on transistors with the
 control's RTL in d_cosim. The model rows have no model yet.
@@ -125,7 +126,7 @@ control's RTL in d_cosim. The model rows have no model yet.
 | ramp_supply, slope change (%) | at most 1 | 0.070 | 0.066 | 0.078 | schematic, ramp bench | met |
 | ripple_code (LSB) | at most 1 | 0 | 0 | not run | transistors with logic | met |
 | code_mid, 0.9 V | 102 to 154 | 128 | 140 | 115 | transistors with logic | met |
-| power (uW) | at most 360 | 96.3 | not run | not run | transistors, gate netlist for the control | met |
+| power (uW) | at most 360 | 96.6 | not run | not run | transistors, gate netlist for the control | met |
 | typ_code_045 | 26 to 38 | 32 | | | transistors with logic | met |
 | typ_code_090 | 122 to 134 | 128 | | | transistors with logic | met |
 | typ_code_135 | 218 to 230 | 223 | | | transistors with logic | met |
@@ -144,7 +145,7 @@ control's RTL in d_cosim. The model rows have no model yet.
 
 The last four rows are the project's own. The power figure is 73.7 uW from
 the converter frame (vdda, with shifters and interface cells on vddd) and
-22.6 uW from the control's gate netlist. Other figures printed by the
+22.9 uW from the control's gate netlist. Other figures printed by the
 benches at typical: ramp current ripple for 50 mVpp at 1 MHz on vdda is
 0.15 % (0.21 % at fast), the comparator's own coupling from vdda is a
 further 0.37 % of the ramp current, reset settles from 1.75 V to 0.1 LSB
@@ -174,4 +175,5 @@ from the same sign-off run.
 
 The gate-level power deck runs with KLU and a relative tolerance of 3e-4,
 which brought it from 29 to 19 CPU minutes and moved its figure by 1.3 %
-(see `doc/notes/ctrl_power_deck.rst`).
+(see `doc/notes/ctrl_power_deck.rst`). The whole `make test` took 19
+minutes on 8 cores.
