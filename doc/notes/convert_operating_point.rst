@@ -37,3 +37,5 @@ three shifters at once. The harness now puts 100 pF of decoupling on vdda
 and on vddd, as the chip's own supply network will have, and the phase
 bridges switch in 1 ns like any other gate input. The five-frame run then
 went through in 322 CPU seconds at typical.
+
+The failures and the run time are from schematic runs of ``signoff sim signoff/cerslope.toml convert --corner typical`` and of copies of its deck with single elements removed.

@@ -47,3 +47,5 @@ CPU seconds (19 minutes, with two other runs on the machine), reads 22.87 uW,
 which is 1.3 % above the reltol 1e-4 result, and returns code 128. This is
 within the 20 minute budget but not below 15 minutes. With ``reltol=5e-4`` the
 full frame stopped on a timestep too small on ``clk_in`` at 9.9 us.
+
+All figures here are from standalone runs of the power_logic deck at typical, built as the power command builds it (sign-off header, the kit's cell netlists and the synthesised gate netlist), so they come from the schematic of the gate netlist with no extracted wiring.

@@ -8,5 +8,5 @@ asynchronous reset never fired and the reset synchroniser stayed unknown. The
 testbench now leaves ``rst_n`` unknown at time 0 and drives it low at 1 ns,
 which a real power-up resembles anyway.
 
-Icarus 12 also returns 1 from ``$isunknown`` of a concatenation even when every
+Icarus 13 also returns 1 from ``$isunknown`` of a concatenation even when every
 bit is known. The check uses a reduction xor compared with ``1'bx`` instead.

@@ -35,3 +35,5 @@ ramp current ripple to 0.15 % at typical and 0.16 % at ss and -40 C.
 The layout must keep the resistor over the vdda n-well. With its body on
 vss the same resistor gives 0.63 % at typical, because its own area and
 edge capacitance (about 95 fF) then go to ground.
+
+The figures are from schematic simulations: the ramp_supply bench (``signoff sim signoff/cerslope.toml ramp_supply`` at typical and slow) and standalone .ac decks of the ramp block made during the design, which are not kept in the project.
