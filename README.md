@@ -159,8 +159,10 @@ The rows not met or not built are listed with their reasons in
 
 ### Bench run times
 
-CPU time of one run of each bench at typical, one ngspice thread, taken
-from the same sign-off run.
+CPU time of one run of each bench at typical on the schematic, one ngspice
+thread. The times come from `signoff sim signoff/cerslope.toml BENCH
+--corner typical` runs made while the benches were built, and for the two
+power decks from runs of the decks that the power command writes.
 
 | bench | what it runs | CPU time a run |
 |---|---|---|
@@ -170,7 +172,7 @@ from the same sign-off run.
 | level_shift | both shifters with kit-cell drivers and loads | 2 s |
 | convert | whole converter with the RTL, five conversions | 5.4 min (1.1 min a conversion) |
 | ripple | whole converter with the RTL, four conversions with supply ripple | 4.5 min |
-| power | the converter frame and the control's gate netlist side by side | 19 min (gate netlist), about 1 min (frame) |
+| power | the converter frame and the control's gate netlist side by side | 19 min (gate netlist), 1.3 min (frame) |
 | logic | RTL testbench in Icarus | under 1 s |
 
 The gate-level power deck runs with KLU and a relative tolerance of 3e-4,
