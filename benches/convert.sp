@@ -5,7 +5,7 @@
 .include $ROOT/benches/harness.sp
 
 .param frame={288*tclk}
-.param tcharge={5*tclk}
+.param tcharge={4*tclk}
 
 VDDA vdda_src 0 {vdd}
 RDDA vdda_src vdda 1

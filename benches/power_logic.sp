@@ -14,8 +14,8 @@ rrst rst_source rst_n 100
 
 * comparator
 * The first frame begins at the edge near 225 ns. comp rises during sample and
-* falls before the edge that begins cycle 133, where a 0.9 V input crosses the
-* ramp (j = 130, result 128).
+* falls before the edge that begins cycle 133, charge edge 129, near where a
+* 0.9 V input crosses the ramp (result 129).
 vcomp comp_source 0 pwl(0 0 255n 0 256n {vddd} 6860n {vddd} 6861n 0)
 rcomp comp_source comp 100
 

@@ -41,6 +41,20 @@ def read_columns(path, columns):
     return table
 
 
+def read_numbers(path, count):
+    """The numbers of a one-line file that a deck echoed."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        values = [float(word) for word in path.read_text().split()]
+    except ValueError:
+        raise MeasureError(f"{path}: not a line of numbers") from None
+    if len(values) != count:
+        raise MeasureError(f"{path}: {len(values)} numbers, expected {count}")
+    return values
+
+
 def crossing(time, volts, level, rising=True, after=None):
     """First time the waveform passes level in the given direction, linearly interpolated."""
     time, volts = np.asarray(time, float), np.asarray(volts, float)
@@ -116,3 +130,51 @@ def spread(values):
     if not values:
         raise MeasureError("no codes to compare")
     return max(values) - min(values)
+
+
+def last_crossing(time, volts, level, before, rising=False):
+    """Last time before a given time that the waveform passes level in the given direction."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    stop = int(np.searchsorted(time, before))
+    found = None
+    while True:
+        try:
+            moment = crossing(time[:stop], volts[:stop], level, rising, found)
+        except MeasureError:
+            break
+        found = moment
+    if found is None:
+        direction = "rise through" if rising else "fall through"
+        raise MeasureError(f"the waveform does not {direction} {level:g} V before {before:.4g} s")
+    return found
+
+
+def span_ends(time, bottom, top, threshold, charge_edge, last_edge):
+    """Comparator falls of the span bench against the charge edge and the last decision edge.
+
+    bottom is the fall of the 0.30 V copy less the charge edge, negative where it is already
+    low when charge starts, and taken from the record's start where it was never high. top is
+    the lead of the 1.50 V copy's fall before the last edge, negative where it falls after it
+    or not at all.
+    """
+    time = np.asarray(time, float)
+    if not time[0] < charge_edge < last_edge:
+        raise MeasureError("the charge edge and last edge are not inside the record in order")
+    if time[-1] <= last_edge:
+        raise MeasureError(f"the record ends at {time[-1]:.4g} s, before the last edge")
+
+    if np.interp(charge_edge, time, bottom) > threshold:
+        bottom_fall = crossing(time, bottom, threshold, rising=False, after=charge_edge)
+    else:
+        try:
+            bottom_fall = last_crossing(time, bottom, threshold, charge_edge)
+        except MeasureError:
+            bottom_fall = time[0]
+
+    if np.interp(charge_edge, time, top) <= threshold:
+        raise MeasureError("the 1.50 V comparator is already low when charge starts")
+    try:
+        top_fall = crossing(time, top, threshold, rising=False, after=charge_edge)
+    except MeasureError:
+        top_fall = time[-1]
+    return {"bottom_ns": (bottom_fall - charge_edge) * 1e9, "top_ns": (last_edge - top_fall) * 1e9}

@@ -4,7 +4,8 @@ import os
 import sys
 from pathlib import Path
 
-from .measure import LSB, MeasureError, NO_CROSSING, ramp_fit, read_columns, read_results, slope_change_pct, spread
+from .measure import (LSB, MeasureError, NO_CROSSING, ramp_fit, read_columns, read_numbers, read_results,
+                      slope_change_pct, span_ends, spread)
 
 CLOCK_PERIOD = 50e-9
 IREF = 0.9375e-6
@@ -61,7 +62,15 @@ def ripple(folder):
     return figures
 
 
-BENCHES = {"ramp_inl": ramp_inl, "ramp_supply": ramp_supply, "convert": convert, "ripple": ripple}
+def span(folder):
+    edges = read_numbers(folder / "span_edges.txt", 2)
+    table = read_columns(folder / "span.txt", 4)
+    threshold = float(table[1].mean()) / 2
+    return span_ends(table[0], table[2], table[3], threshold, *edges)
+
+
+BENCHES = {"ramp_inl": ramp_inl, "ramp_supply": ramp_supply, "convert": convert, "ripple": ripple,
+           "span": span}
 
 
 def main(arguments):

@@ -18,8 +18,8 @@ module cerslope_ctrl (
 
   localparam int unsigned FRAME_LAST    = 287;
   localparam int unsigned SAMPLE_LAST   = 2;
-  localparam int unsigned RESET_LAST    = 3;
-  localparam int unsigned CHARGE_FIRST  = 5;
+  localparam int unsigned RESET_LAST    = 2;
+  localparam int unsigned CHARGE_FIRST  = 4;
   localparam int unsigned LATENCY       = 2;
   localparam logic [8:0]  NO_CROSSING   = 9'd511;
 
@@ -73,7 +73,7 @@ module cerslope_ctrl (
     end
 
   // crossing search
-  // Edge j of the charge phase begins cycle 5 + j and looks at comp_sync as
+  // Edge j of the charge phase begins cycle 4 + j and looks at comp_sync as
   // it stood before the edge. A low at j <= 2 reads 0 rather than wrapping.
   logic       found;
   logic [8:0] crossing;

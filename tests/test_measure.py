@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from cerslope import post
-from cerslope.measure import (LSB, MeasureError, crossing, ramp_fit, read_columns, read_results,
-                              slope_change_pct, spread)
+from cerslope.measure import (LSB, MeasureError, crossing, last_crossing, ramp_fit, read_columns, read_numbers,
+                              read_results, slope_change_pct, span_ends, spread)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -179,3 +179,118 @@ def test_post_ramp_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["inl_mv"]) == pytest.approx(2.0, rel=0.01)
     assert float(printed["ramp_gain"]) == pytest.approx(1.0, rel=0.01)
     assert LSB == pytest.approx(4.6875e-3)
+
+
+# span ends
+
+CHARGE_EDGE = 300e-9
+LAST_EDGE = 14.35e-6
+SPAN_STOP = 14.5e-6
+
+
+def comparator(falls, rises=(), high=1.2, start_high=True, stop=SPAN_STOP):
+    """A comparator output with 1 ns edges: high, then low at each fall and high again at each rise."""
+    events = sorted([(moment, 0.0) for moment in falls] + [(moment, high) for moment in rises])
+    time, volts, level = [0.0], [high if start_high else 0.0], high if start_high else 0.0
+    for moment, target in events:
+        time += [moment - 0.5e-9, moment + 0.5e-9]
+        volts += [level, target]
+        level = target
+    time.append(stop)
+    volts.append(level)
+    return np.array(time), np.array(volts)
+
+
+def span_record(bottom_falls, top_falls, bottom_rises=(), top_rises=(), stop=SPAN_STOP):
+    time_b, bottom = comparator(bottom_falls, bottom_rises, stop=stop)
+    time_t, top = comparator(top_falls, top_rises, stop=stop)
+    time = np.union1d(time_b, time_t)
+    return time, np.interp(time, time_b, bottom), np.interp(time, time_t, top)
+
+
+def test_span_ends_of_known_falls():
+    time, bottom, top = span_record([CHARGE_EDGE + 37e-9], [LAST_EDGE - 120e-9])
+    figures = span_ends(time, bottom, top, 0.6, CHARGE_EDGE, LAST_EDGE)
+    assert figures["bottom_ns"] == pytest.approx(37, abs=0.01)
+    assert figures["top_ns"] == pytest.approx(120, abs=0.01)
+
+
+def test_span_ends_take_the_first_fall_after_the_charge_edge():
+    # a fall before the sample settles, then high through the charge edge
+    time, bottom, top = span_record([40e-9, CHARGE_EDGE + 8e-9], [LAST_EDGE - 20e-9], bottom_rises=[80e-9])
+    assert span_ends(time, bottom, top, 0.6, CHARGE_EDGE, LAST_EDGE)["bottom_ns"] == pytest.approx(8, abs=0.01)
+
+
+def test_bottom_already_low_reads_negative():
+    time, bottom, top = span_record([CHARGE_EDGE - 30e-9], [LAST_EDGE - 20e-9])
+    assert span_ends(time, bottom, top, 0.6, CHARGE_EDGE, LAST_EDGE)["bottom_ns"] == pytest.approx(-30, abs=0.01)
+
+
+def test_bottom_never_high_reads_from_the_record_start():
+    time, bottom, top = span_record([], [LAST_EDGE - 20e-9])
+    bottom = np.zeros_like(bottom)
+    assert span_ends(time, bottom, top, 0.6, CHARGE_EDGE, LAST_EDGE)["bottom_ns"] == pytest.approx(-300, abs=0.01)
+
+
+def test_top_after_the_last_edge_reads_negative():
+    time, bottom, top = span_record([CHARGE_EDGE + 5e-9], [LAST_EDGE + 15e-9])
+    assert span_ends(time, bottom, top, 0.6, CHARGE_EDGE, LAST_EDGE)["top_ns"] == pytest.approx(-15, abs=0.01)
+
+
+def test_top_that_never_falls_reads_the_record_end():
+    time, bottom, top = span_record([CHARGE_EDGE + 5e-9], [])
+    lead = span_ends(time, bottom, top, 0.6, CHARGE_EDGE, LAST_EDGE)["top_ns"]
+    assert lead == pytest.approx((LAST_EDGE - SPAN_STOP) * 1e9, abs=0.01)
+    assert lead < 0
+
+
+def test_top_low_at_the_charge_edge_is_refused():
+    time, bottom, top = span_record([CHARGE_EDGE + 5e-9], [CHARGE_EDGE - 10e-9])
+    with pytest.raises(MeasureError, match="already low"):
+        span_ends(time, bottom, top, 0.6, CHARGE_EDGE, LAST_EDGE)
+
+
+def test_span_record_that_stops_short_is_refused():
+    time, bottom, top = span_record([CHARGE_EDGE + 5e-9], [LAST_EDGE - 20e-9], stop=LAST_EDGE - 1e-9)
+    with pytest.raises(MeasureError, match="before the last edge"):
+        span_ends(time, bottom, top, 0.6, CHARGE_EDGE, LAST_EDGE)
+
+
+def test_swapped_edges_are_refused():
+    time, bottom, top = span_record([CHARGE_EDGE + 5e-9], [LAST_EDGE - 20e-9])
+    with pytest.raises(MeasureError):
+        span_ends(time, bottom, top, 0.6, LAST_EDGE, CHARGE_EDGE)
+
+
+def test_last_crossing_picks_the_latest():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    volts = np.array([1.0, 0.0, 1.0, 0.0, 1.0])
+    assert last_crossing(time, volts, 0.5, 3.9) == pytest.approx(2.5)
+    assert last_crossing(time, volts, 0.5, 1.9) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        last_crossing(time, volts, 0.5, 0.2)
+
+
+def write_span(folder, bottom_falls, top_falls, edges="3e-07 1.435e-05"):
+    time, bottom, top = span_record(bottom_falls, top_falls)
+    np.savetxt(folder / "span.txt", np.vstack([time, np.full_like(time, 1.2), bottom, top]).T)
+    (folder / "span_edges.txt").write_text(edges + "\n")
+
+
+def test_post_span_figures(tmp_path):
+    write_span(tmp_path, [CHARGE_EDGE + 45e-9], [LAST_EDGE - 230e-9])
+    figures = post.span(tmp_path)
+    assert figures["bottom_ns"] == pytest.approx(45, abs=0.01)
+    assert figures["top_ns"] == pytest.approx(230, abs=0.01)
+
+
+@pytest.mark.parametrize("edges", ["3e-07", "3e-07 x", ""])
+def test_post_span_refuses_bad_edges(tmp_path, edges):
+    write_span(tmp_path, [CHARGE_EDGE + 45e-9], [LAST_EDGE - 230e-9], edges=edges)
+    with pytest.raises(MeasureError):
+        post.span(tmp_path)
+
+
+def test_read_numbers_needs_the_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        read_numbers(tmp_path / "span_edges.txt", 2)

@@ -56,9 +56,9 @@ module tb_cerslope_ctrl;
     end else begin
       if (sample !== (cycle <= 2))
         fail($sformatf("sample in cycle %0d", cycle));
-      if (reset !== (cycle <= 3))
+      if (reset !== (cycle <= 2))
         fail($sformatf("reset in cycle %0d", cycle));
-      if (charge !== (cycle >= 5))
+      if (charge !== (cycle >= 4))
         fail($sformatf("charge in cycle %0d", cycle));
       if (valid !== (cycle == FRAME - 1))
         fail($sformatf("valid in cycle %0d", cycle));
@@ -73,11 +73,15 @@ module tb_cerslope_ctrl;
   end
 
   // cases
-  // Times are from the edge that begins cycle 0. A fall at charge edge j is
-  // placed 17 ns before the edge that begins cycle 3 + j, so the synchroniser
-  // first shows it low to edge j.
+  // Times are from the edge that begins cycle 0. Charge edge j begins cycle
+  // 4 + j. A fall placed 17 ns before the edge that begins cycle 2 + j is
+  // first shown low by the synchroniser to edge j.
   function automatic realtime at_j(input int j);
-    return (3 + j) * PERIOD - 17ns;
+    return (2 + j) * PERIOD - 17ns;
+  endfunction
+
+  function automatic realtime at_edge(input int k);
+    return (4 + k) * PERIOD;
   endfunction
 
   task automatic run_case(input string name, input bit raise, input realtime fall,
@@ -121,21 +125,26 @@ module tb_cerslope_ctrl;
 
     run_case("high_all_frame",  1, NONE,                 NONE,     NONE,       511);
     run_case("fall_j130",       1, at_j(130),            NONE,     NONE,       128);
-    run_case("fall_j282",       1, at_j(282),            NONE,     NONE,       280);
+    run_case("fall_j283",       1, at_j(283),            NONE,     NONE,       281);
     run_case("low_all_frame",   0, NONE,                 NONE,     NONE,         0);
     run_case("fall_in_sample",  1, 1 * PERIOD + 11ns,    NONE,     NONE,         0);
+    run_case("fall_at_release", 1, 3 * PERIOD + 0.3ns,   NONE,     NONE,         0);
     run_case("fall_in_hold",    1, 3 * PERIOD + 20ns,    NONE,     NONE,         0);
-    run_case("fall_in_release", 1, 4 * PERIOD + 31ns,    NONE,     NONE,         0);
-    run_case("low_at_charge",   1, 5 * PERIOD - 3ns,     NONE,     NONE,         0);
+    run_case("low_at_charge",   1, at_edge(0) - 3ns,     NONE,     NONE,         0);
+    run_case("fall_after_charge", 1, at_edge(0) + 5ns,   NONE,     NONE,         1);
     run_case("fall_j0",         1, at_j(0),              NONE,     NONE,         0);
     run_case("fall_j1",         1, at_j(1),              NONE,     NONE,         0);
     run_case("fall_j2",         1, at_j(2),              NONE,     NONE,         0);
     run_case("fall_j3",         1, at_j(3),              NONE,     NONE,         1);
     run_case("fall_j257",       1, at_j(257),            NONE,     NONE,       255);
     run_case("fall_j258",       1, at_j(258),            NONE,     NONE,       256);
-    run_case("fall_j283",       1, at_j(283),            NONE,     NONE,       511);
-    run_case("fall_before_edge", 1, 103 * PERIOD - 0.3ns, NONE,    NONE,        98);
-    run_case("fall_after_edge", 1, 103 * PERIOD + 0.3ns, NONE,     NONE,        99);
+    run_case("fall_j284",       1, at_j(284),            NONE,     NONE,       511);
+    run_case("fall_before_edge", 1, at_edge(99) - 0.3ns, NONE,     NONE,        99);
+    run_case("fall_after_edge", 1, at_edge(99) + 0.3ns,  NONE,     NONE,       100);
+    run_case("fall_before_k281", 1, at_edge(281) - 0.3ns, NONE,    NONE,       281);
+    run_case("fall_after_k281", 1, at_edge(281) + 0.3ns, NONE,     NONE,       511);
+    run_case("fall_before_k282", 1, at_edge(282) - 0.3ns, NONE,    NONE,       511);
+    run_case("fall_after_k282", 1, at_edge(282) + 0.3ns, NONE,     NONE,       511);
     run_case("fall_rise_fall",  1, at_j(40) + 3.7ns,     at_j(60), at_j(100),   38);
     run_case("fall_j0_again",   1, at_j(0) + 9.1ns,      NONE,     NONE,         0);
 

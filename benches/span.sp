@@ -1,0 +1,82 @@
+* cerslope span ends
+* Two copies of the analog top over one frame, one holding 0.30 V and one
+* 1.50 V. Each input is stepped to the other end of the span when charge
+* starts, so the hold is judged too. The phases are PWL sources at vddd and
+* no logic runs.
+.include $ROOT/circuits/th.sp
+.include $ROOT/circuits/ramp.sp
+.include $ROOT/circuits/ramp_reset.sp
+.include $ROOT/circuits/comparator.sp
+.include $ROOT/circuits/level_up.sp
+.include $ROOT/circuits/level_down.sp
+.include $ROOT/circuits/cerslope.sp
+
+* frame timing
+* Clock edges fall on tstart + k tclk. Sample and reset fall at edge 3,
+* charge rises at edge 4 (charge edge 0), and the last decision sees the
+* comparator as it stood at charge edge 281.
+.param tclk=50n
+.param tstart=100n
+.param tedge=1n
+.param tsample_end={tstart+3*tclk}
+.param tcharge={tstart+4*tclk}
+.param tlast={tstart+285*tclk}
+.param tstop={tstart+288*tclk}
+.csparam tcharge={tcharge}
+.csparam tlast={tlast}
+.csparam tstop={tstop}
+
+* supplies
+VDDA vdda_src 0 {vdd}
+RDDA vdda_src vdda 1
+CDDA vdda 0 100p
+VDDD vddd_src 0 {vddd}
+RDDD vddd_src vddd 1
+CDDD vddd 0 100p
+
+* phases at vddd
+VSAMPLE sample_src 0 PWL(0 0 {tstart} 0 {tstart+tedge} {vddd} {tsample_end} {vddd} {tsample_end+tedge} 0)
+VRESET reset_src 0 PWL(0 {vddd} {tsample_end} {vddd} {tsample_end+tedge} 0)
+VCHARGE charge_src 0 PWL(0 0 {tcharge} 0 {tcharge+tedge} {vddd})
+RSAMPLE sample_src sample_in 100
+RRESET reset_src reset_in 100
+RCHARGE charge_src charge_in 100
+
+* one converter with its bench references and interface cells
+.subckt span_copy vin_src sample_in reset_in charge_in comp vdda vddd
+IREF iref 0 0.9375u
+RIREF iref 0 1G
+CIREF iref 0 0.5p
+VSTART vstart_src 0 0.3
+RSTART vstart_src vstart 100
+RIN vin_src vin 1k
+XINVS1 sample_y sample_in vddd 0 sg13g2_inv_1
+XINVS2 sample_a sample_y vddd 0 sg13g2_inv_1
+XINVR1 reset_y reset_in vddd 0 sg13g2_inv_1
+XINVR2 reset_a reset_y vddd 0 sg13g2_inv_1
+XINVC1 charge_y charge_in vddd 0 sg13g2_inv_1
+XINVC2 charge_a charge_y vddd 0 sg13g2_inv_1
+XADC vin iref vstart sample_a reset_a charge_a comp vdda vddd 0 cerslope
+XCOMPBUF comp_b comp vddd 0 sg13g2_buf_1
+.ends span_copy
+
+* inputs, each stepped to the far end when charge starts
+VBOTTOM bottom_src 0 PWL(0 0.30 {tcharge} 0.30 {tcharge+tedge} 1.50)
+VTOP top_src 0 PWL(0 1.50 {tcharge} 1.50 {tcharge+tedge} 0.30)
+XBOTTOM bottom_src sample_in reset_in charge_in comp_bottom vdda vddd span_copy
+XTOP top_src sample_in reset_in charge_in comp_top vdda vddd span_copy
+
+* Each hold starts at the other end of the span and each ramp at the top of
+* a previous ramp, so sampling and reset settle from a full step.
+.ic v(xbottom.xadc.hold)=1.5 v(xtop.xadc.hold)=0.3
++ v(xbottom.xadc.vramp)=1.75 v(xtop.xadc.vramp)=1.75
+
+.control
+set num_threads=1
+save vddd comp_bottom comp_top
+tran 1n $&tstop 0 2n
+echo "$&tcharge $&tlast" > span_edges.txt
+set wr_singlescale
+wrdata span.txt v(vddd) v(comp_bottom) v(comp_top)
+.endc
+.end
