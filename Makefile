@@ -4,10 +4,8 @@ SHELL := /bin/bash
 SYSTEM_PYTHON ?= /usr/bin/python3
 PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNERS := typical slow fast
-SIM_BENCHES := ramp_inl ramp_supply comp_delay level_shift convert ripple
 
-.PHONY: all typ test pytest signoff pending corners clean
+.PHONY: all typ test pytest signoff pending corners crossings clean
 
 all: typ
 
@@ -39,11 +37,9 @@ pending:
 
 test: pytest logic-bench signoff
 
-# every simulated bench at each corner, outside CI
-corners: build/venv/.done build/cosim/cerslope_cosim.so
-	@for corner in $(CORNERS); do for bench in $(SIM_BENCHES); do \
-	  signoff sim signoff/cerslope.toml $$bench --corner $$corner || exit 1; \
-	done; done
+# sweeps outside CI, written up in doc/corners.rst and doc/crossings.rst
+corners crossings: build/venv/.done build/cosim/cerslope_cosim.so
+	$(PYTHON) -m cerslope.sweep $@
 
 clean:
 	rm -rf build

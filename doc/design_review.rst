@@ -103,7 +103,8 @@ pending list (``signoff/pending``).
        result is an unclipped nine-bit count (0 to 280, 511 for no
        crossing).
      - Row ``top_150`` (``convert.crossed_150``) at every corner, RTL cases
-       ``fall_j282`` and ``fall_j283``.
+       ``fall_j283`` and ``fall_j284`` (the frame of T4, with 284 charge
+       cycles).
    * - S2
      - An input within noise of 0.3 V lets the synchronised comparator go
        low at count 1, so count less latency is -1. Unsigned, it wraps above
