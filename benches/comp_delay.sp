@@ -115,6 +115,8 @@ foreach point 032 060 090 120 148
   let delay = delays[index]
   echo "delay_ns = $&delay"
   echo "delay_{$point}_ns = $&delay"
+  let offset = offsets[index]
+  echo "offset_{$point}_mv = $&offset"
   if abs(offsets[index]) > abs(worst)
     let worst = offsets[index]
   end
