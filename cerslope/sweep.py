@@ -28,6 +28,7 @@ FIGURES = {
     "span": ["bottom_ns", "top_ns"],
 }
 
+WORKERS = 8
 CORNERS = ["typical", "slow", "fast"]
 CROSSINGS = ["slow", "fast_hot_low", "slow_hot", "fast_cold", "slow_mos_fast_passives", "fast_mos_slow_passives"]
 
@@ -61,14 +62,14 @@ def figures_of(folder, names):
     return {name: found[name][-1] for name in names if name in found}
 
 
-def run(config, bench, corner, samples):
-    command = ["signoff", "sim", config, bench]
+def run(config, bench, corner, samples, out):
+    command = ["signoff", "sim", config, bench, "-j", str(WORKERS), "--out", str(out)]
     if corner:
         command += ["--corner", corner]
     if samples is not None:
         command += ["--samples", str(samples)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    folder = ROOT / "build/signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
+    folder = ROOT / out / "spec" / bench
     runs = {}
     if folder.is_dir():
         for where in sorted(path for path in folder.iterdir() if path.is_dir()):
@@ -143,14 +144,13 @@ def main(arguments):
     results = []
     for bench, corner, samples in spec["runs"]:
         print(f"{sweep}: {bench} {corner or 'every corner'} samples={samples}", flush=True)
-        result = run(spec["config"], bench, corner, samples)
+        out = Path("build") / sweep / f"{bench}_{corner or 'all'}_{samples}"
+        result = run(spec["config"], bench, corner, samples, out)
         result.update(bench=bench, corner=corner, samples=samples)
         results.append(result)
         for row in result["rows"]:
             print("  " + row)
-    out = ROOT / "build" / sweep
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "figures.json").write_text(json.dumps(results, indent=1))
+    (ROOT / "build" / sweep / "figures.json").write_text(json.dumps(results, indent=1))
     write(sweep, results, ROOT / "doc" / f"{sweep}.rst")
     failed = [f"{result['bench']} {result['corner']}" for result in results if result["exit"] or not result["runs"]]
     if failed:

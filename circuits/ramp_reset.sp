@@ -7,24 +7,24 @@
 XMR vramp reset_h vstart vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 * ramp array, 16 units
-* 20.22 um squares give 616 fF each. With the junctions of both switches,
-* the comparator input and 20 fF of wiring, vramp carries 9.9 pF, which
-* makes the typical ramp 1 % fast.
-XC1  vramp vss cap_cmim w=20.22u l=20.22u
-XC2  vramp vss cap_cmim w=20.22u l=20.22u
-XC3  vramp vss cap_cmim w=20.22u l=20.22u
-XC4  vramp vss cap_cmim w=20.22u l=20.22u
-XC5  vramp vss cap_cmim w=20.22u l=20.22u
-XC6  vramp vss cap_cmim w=20.22u l=20.22u
-XC7  vramp vss cap_cmim w=20.22u l=20.22u
-XC8  vramp vss cap_cmim w=20.22u l=20.22u
-XC9  vramp vss cap_cmim w=20.22u l=20.22u
-XC10 vramp vss cap_cmim w=20.22u l=20.22u
-XC11 vramp vss cap_cmim w=20.22u l=20.22u
-XC12 vramp vss cap_cmim w=20.22u l=20.22u
-XC13 vramp vss cap_cmim w=20.22u l=20.22u
-XC14 vramp vss cap_cmim w=20.22u l=20.22u
-XC15 vramp vss cap_cmim w=20.22u l=20.22u
-XC16 vramp vss cap_cmim w=20.22u l=20.22u
+* 19.97 um squares give 601 fF each. With the junctions of both switches,
+* the comparator input and 20 fF of wiring, vramp carries 9.8 pF, which
+* makes the typical ramp 2 % fast.
+XC1  vramp vss cap_cmim w=19.97u l=19.97u
+XC2  vramp vss cap_cmim w=19.97u l=19.97u
+XC3  vramp vss cap_cmim w=19.97u l=19.97u
+XC4  vramp vss cap_cmim w=19.97u l=19.97u
+XC5  vramp vss cap_cmim w=19.97u l=19.97u
+XC6  vramp vss cap_cmim w=19.97u l=19.97u
+XC7  vramp vss cap_cmim w=19.97u l=19.97u
+XC8  vramp vss cap_cmim w=19.97u l=19.97u
+XC9  vramp vss cap_cmim w=19.97u l=19.97u
+XC10 vramp vss cap_cmim w=19.97u l=19.97u
+XC11 vramp vss cap_cmim w=19.97u l=19.97u
+XC12 vramp vss cap_cmim w=19.97u l=19.97u
+XC13 vramp vss cap_cmim w=19.97u l=19.97u
+XC14 vramp vss cap_cmim w=19.97u l=19.97u
+XC15 vramp vss cap_cmim w=19.97u l=19.97u
+XC16 vramp vss cap_cmim w=19.97u l=19.97u
 
 .ends ramp_reset
