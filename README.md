@@ -53,31 +53,46 @@ failed is on the pending list, `signoff/pending`.
 
 ## Conversion
 
-The control divides each frame of 288 cycles into phases. Every phase edge
-is one clock from the next, so level-shifter skew can never overlap
-sampling, reset and charging.
+The control divides each frame of 288 cycles into phases. The input is held
+and the ramp released at the same edge, a clock before charging starts, so
+level-shifter skew can never overlap sampling, reset and charging. Sample
+and reset may fall together because they act on different nodes.
 
 | frame cycle | sample | reset | charge | what happens |
 |---|---|---|---|---|
 | 0 to 2 | 1 | 1 | 0 | hold node tracks vin, ramp array returns to vstart, ramp current is steered into vstart |
-| 3 | 0 | 1 | 0 | input held |
-| 4 | 0 | 0 | 0 | ramp released at vstart |
-| 5 to 287 | 0 | 0 | 1 | ramp rises about 1 LSB a cycle for 283 cycles |
+| 3 | 0 | 0 | 0 | input held, ramp released at vstart |
+| 4 to 287 | 0 | 0 | 1 | ramp rises about 1 LSB a cycle for 284 cycles |
 
 The comparator output is high while the ramp is below the held input. It
 passes a two-flop synchroniser. We number the clock edges of the charge
-phase from j = 0, the edge that raises charge, to j = 282, and the result
+phase from j = 0, the edge that raises charge, to j = 283, and the result
 is j - 2 at the first edge that sees the synchronised comparator low. The
-two cycles are the synchroniser's latency and are never fitted. A first
-low at j of 2 or less gives 0, so an input at or below the ramp start
-never wraps to full scale. With no crossing at all the result is 511.
+two cycles are the synchroniser's latency and are never fitted. A
+comparator that falls between charge edges k - 1 and k reads k, and one
+that is already low when charge rises reads 0, so an input at or below the
+ramp start never wraps to full scale. The last decision, at j = 283, sees
+the comparator as it stood at charge edge 281. With no crossing at all the
+result is 511.
 
-The result is an unclipped nine-bit value `{over, code}` from 0 to 280.
-The typical ramp is made 1 % fast (9.9 pF on vramp in all), so a 1.5 V
-input converts near 255 at typical and still converts within the charge
-phase at the slow corner, where the capacitors are 10 % large. The user's
-two-point end-point fit then sees both ends of the span at every corner.
-Codes above 255 set `over`.
+The result is an unclipped nine-bit value `{over, code}` from 0 to 281.
+The typical ramp is made 2 % fast (9.8 pF on vramp in all), so a 1.5 V
+input converts near 250 at typical and still converts within the charge
+phase at the slow corner, where the capacitors are 10 % large. Codes above
+255 set `over`.
+
+### Span ends
+
+The user removes gain and offset with a two-point end-point fit at 0.3 V
+and 1.5 V. That fit is right only while neither end clips: a 0.3 V input
+must leave the comparator high until after the charge edge, and a 1.5 V
+input must trip it before charge edge 281. A clipped end moves every
+corrected reading by up to the clipped amount. The comparator therefore
+trips about 5.5 mV above its held input (a built-in pedestal), which puts
+the 0.3 V fall about one clock after the charge edge, and its offset sigma
+is held to 1.5 mV so that three sigma of mismatch still lands inside the
+window. The span bench runs two copies of the analog top through one frame
+in 16 mismatch samples at every corner and judges both ends.
 
 | port | direction | meaning |
 |---|---|---|
