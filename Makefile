@@ -10,6 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: typ
 
 include rtl/rules.mk
+include layout/core.mk
 
 build/venv/.done: requirements.txt
 	rm -rf build/venv
@@ -18,14 +19,14 @@ build/venv/.done: requirements.txt
 	touch $@
 
 # codes for 0.45, 0.9 and 1.35 V at typical
-typ: build/venv/.done build/cosim/cerslope_cosim.so
+typ: build/venv/.done build/cosim/cerslope_cosim.so build/layout/ramp.gds
 	signoff sim signoff/cerslope.toml convert --corner typical | tee build/typ.log
 	$(PYTHON) -m cerslope.typ build/typ.log
 
 pytest: build/venv/.done
 	$(PYTHON) -m pytest -q tests
 
-signoff: build/venv/.done build/cosim/cerslope_cosim.so build/ctrl/cerslope_ctrl_gates.sp
+signoff: build/venv/.done build/cosim/cerslope_cosim.so build/ctrl/cerslope_ctrl_gates.sp build/layout/ramp.gds
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff_$$(basename $$config .toml).log; \
 	  code=$${PIPESTATUS[0]}; [ $$code -eq 0 ] || status=$$code; \
@@ -35,10 +36,10 @@ pending:
 	@echo "signoff/pending (not met or not built yet):"
 	@cat signoff/pending
 
-test: pytest logic-bench signoff
+test: pytest logic-bench layout-rules signoff
 
 # sweeps outside CI, written up in doc/corners.rst and doc/crossings.rst
-corners crossings: build/venv/.done build/cosim/cerslope_cosim.so
+corners crossings: build/venv/.done build/cosim/cerslope_cosim.so build/layout/ramp.gds
 	$(PYTHON) -m cerslope.sweep $@
 
 clean:

@@ -36,11 +36,8 @@ XDOWN comp_h comp vddd 0 level_down
 
 * wire loads
 XWRAMP vramp 0 cparasitic c=20f
-XWICOMP icomp 0 cparasitic c=5f
 XWCOMP comp_h 0 cparasitic c=5f
 XWRST reset_h 0 cparasitic c=10f
-XWCH charge_h 0 cparasitic c=5f
-XWCHB charge_hb 0 cparasitic c=5f
 
 * Start from the top of a previous ramp, so reset is checked from 1.75 V.
 .ic v(vramp)=1.75

@@ -20,11 +20,8 @@ XRESET vramp vstart reset_h 0 ramp_reset
 XCOMP hold inn icomp comp_h vdda 0 comparator
 XDOWN comp_h comp vddd 0 level_down
 XWRAMP vramp 0 cparasitic c=20f
-XWICOMP icomp 0 cparasitic c=5f
 XWCOMP comp_h 0 cparasitic c=5f
 XWRST reset_h 0 cparasitic c=10f
-XWCH charge_h 0 cparasitic c=5f
-XWCHB charge_hb 0 cparasitic c=5f
 .ends ramp_copy
 
 VDDD vddd 0 {vddd}

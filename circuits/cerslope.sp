@@ -1,6 +1,6 @@
 * cerslope analog top
-* The decks include every leaf block beside this file. Wire loads are
-* estimates for a compact floorplan until the core is drawn and extracted.
+* The decks include every leaf block beside this file. Wire loads outside
+* the drawn ramp core are estimates for a compact floorplan.
 .subckt cerslope vin iref vstart sample reset charge comp vdda vddd vss
 
 * phase shifters
@@ -16,15 +16,14 @@ XCOMP hold vramp icomp comp_h vdda vss comparator
 XDOWN comp_h comp vddd vss level_down
 
 * wire loads
+* The drawn ramp core carries its own wiring. vramp keeps 20 fF for the
+* route from the core to the array and the comparator.
 XWHOLD hold vss cparasitic c=10f
 XWRAMP vramp vss cparasitic c=20f
-XWICOMP icomp vss cparasitic c=5f
 XWCOMP comp_h vss cparasitic c=5f
 XWSH sample_h vss cparasitic c=5f
 XWSHB sample_hb vss cparasitic c=5f
 XWRST reset_h vss cparasitic c=10f
 XWRSTB reset_hb vss cparasitic c=2f
-XWCH charge_h vss cparasitic c=5f
-XWCHB charge_hb vss cparasitic c=5f
 
 .ends cerslope
