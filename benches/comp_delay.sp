@@ -49,8 +49,12 @@ Xbuf_148 logic_148 comp_148 vddd 0 sg13g2_buf_1
 set num_threads=1
 save ramp vdda out_032 out_060 out_090 out_120 out_148 i(Vdda)
 
-* every operating point here needs gmin stepping, so skip the plain Newton attempt
-option noopiter
+* Every operating point here needs gmin stepping, so skip the plain Newton
+* attempt. The first point of a trip sweep holds one comparator close to its
+* trip with level_down and the buffer behind it, and that point only
+* converges with 10 GOhm from every node to ground (below 0.2 nA, a few uV
+* at the input).
+option noopiter rshunt=1e10
 
 tran 20n 13.8667u
 set ramp_plot = $curplot

@@ -3,7 +3,10 @@ Design review findings
 
 The plan was reviewed before design work by reading and hand calculation,
 and a second reading of the plan against the specification added three
-cases (S1 to S3). Each finding below holds for the plan as it was written.
+cases (S1 to S3). After the whole converter ran at typical, its comparator
+was simulated in 16 mismatch samples and the changed plan (span ends,
+comparator sizing, frame, drawn ramp core) was read once more with short
+trial runs of resized comparator copies (T1 to T7). Each finding below holds for the plan as it was written.
 The table gives the failing case, its severity, what was changed, and the
 test or run that covers it now. Rows marked as not run yet stay on the
 pending list (``signoff/pending``).
@@ -124,5 +127,6 @@ pending list (``signoff/pending``).
      - Rows ``typ_code_045``, ``typ_code_090``, ``typ_code_135``,
        ``code_mid``, ``zero_030`` and ``top_150``. A convert run at typical
        on a copy with the two gates swapped read 254 for 0.45 V and 2 for
-       0.9 V, so four code rows failed. Droop at 125 C is judged only
-       through ``code_mid`` at the fast corner.
+       0.9 V, so four code rows failed. The same swap is the planted fault
+       ``fault_circuit``, which fails ``span_bottom_high``. Droop at 125 C
+       is judged only through ``code_mid`` at the fast corner.

@@ -1,42 +1,65 @@
 Comparator offset, pedestal and delay
 =====================================
 
-The comparator with the 0.5/0.5 NMOS mirror load tripped between -28.5 and +38.5 mV from its held input over 16 mismatch samples at typical. The load's threshold mismatch, 20 mV of sigma for the pair of devices, reached the input almost unattenuated. We resized the first stage for matching as follows.
+The comparator is a PMOS pair on a long NMOS mirror, an NMOS common-source second stage on PMOS tail units, and an inverter. Both gain nodes carry a weak NMOS diode, so every stage works as a linear amplifier near the trip. The figures here are from schematic simulations.
 
-==========  ==================  ==========================================
-device      size                offset sigma at the input (Pelgrom)
-==========  ==================  ==========================================
-XM1, XM2    20/2 um, ng=4       1.01 mV
-XM3, XM4    2/8 um              0.79 mV (load gm about 0.32 of the pair's)
-XMD3, XMD4  0.3/6 um            0.39 mV
-XM5, XML    1.15/2, 4 x 4/1 um  0.37 mV (divided by the first stage gain)
-current     every device        0.21 mV
-total                           1.40 mV
-==========  ==================  ==========================================
+Offset
+------
 
-The long load alone gave a first stage gain of several hundred and a very slow first node, so a weak diode (XMD3, XMD4) sits on each side of the mirror and holds the gain near 15. The diodes are symmetric, so they add no systematic offset.
+The comparator with the 0.5/0.5 um NMOS mirror load tripped between -28.5 and +38.5 mV from its held input over 16 mismatch samples at typical, because the load's threshold mismatch reached the input almost unattenuated. The present sizes were set from the kit's mismatch library. The table gives each device's share of the offset sigma at the input, from the simulated trip shift per millivolt of gate offset times the device's threshold sigma.
 
-Second stage balance
---------------------
+==========  ==================  ===================================
+device      size (um)           offset sigma at the input (mV)
+==========  ==================  ===================================
+XM1, XM2    22/2 and 21.2/2     0.68 and 0.69
+XM3, XM4    2.5/10              0.36 and 0.47
+XMD3, XMD4  0.4/5.5             0.35 and 0.37
+XM5         1.9/2.2             0.27
+XMLN, XMI1  0.3/1.5, 1.2/0.45   0.13 and 0.12
+tail units  5 x 4/1             0.09 each
+load units  5 x 4/1             0.09 each
+total                           1.31 (threshold mismatch only)
+==========  ==================  ===================================
 
-The second stage NMOS cannot match the current density of the 2/8 load without putting tens of femtofarads on the first node. With a short XM5 sized for zero systematic offset, the trip point drifted by about 5 mV between -40 C and 125 C, because the short device and the long load do not track in temperature. That drift alone filled the pedestal window. We oversized XM5 instead, so the first node sits about 70 mV below the mirror node at the trip. This step adds about 4.5 mV to the pedestal, and its temperature drift nearly cancels that of the pair's width ratio (XM2 1% wider, about 1 mV). The second stage load units are tail units, so the ratio of the two currents does not move with supply or process. Load units of half length did, and they spread the pedestal by 4 to 7 mV over the corners.
+The load's share falls with its length and not with its area, so the load is long and only as wide as the pair's headroom at 0.3 V needs. Every device behind the first node counts divided by the first stage gain, which is why the gain is not lowered further for speed.
+
+Delay
+-----
+
+In the first cut the second stage had no gain limit. It started every decision saturated at ground and integrated the first stage's ramp into its node, which took about 30 ns at 125 C. A diode on the second node (XMLN) now holds the second stage gain near 6, so that node leaves ground about 100 ns before the trip and then follows the first stage with a lag of about 8 ns.
+
+The first node is slower than its own time constant suggests. Its swing couples back into the tail and slows the mirror half of the signal, so the first stage lag grows faster than its gain. With the gain near 17 the first node alone lagged 17 to 20 ns at 125 C, and near 13 it lags 6 to 10 ns. Extra capacitance costs about 0.25 ns per fF on the first node, 0.15 ns on the second node and 0.4 ns on the output.
+
+Pedestal
+--------
+
+The pedestal comes from two terms whose temperature drifts cancel. XM2 is 3.6 % narrower than XM1, which gives a negative term that grows with temperature. XM5 runs above the current density of the load, so at the trip the first node sits about 110 mV below the mirror node, which gives a positive term that also grows with temperature and is about twice as large. Over corners and temperature the pedestal stays between 4.5 and 5.8 mV.
+
+With the diode on the second node, a balanced output inverter spread the pedestal over supply. XMLN conducts about 1 uA at the trip, where its gate sits at the inverter threshold, and a balanced inverter moves that threshold by half of every supply change. The pedestal then moved by about 1 mV between 3.0 and 3.6 V. A strong NMOS and a weak PMOS in the inverter put its threshold near 0.85 V, where it follows the NMOS threshold, as XMLN does, and hardly moves with the supply.
+
+A kit resistor (rhigh, 160 um) between the first node and the mirror node was tried in place of XMD3 and XMD4. It adds no mismatch, but its temperature coefficient moves the first stage gain, and the pedestal then drifted from 3 to 17 mV over temperature.
+
+Bench convergence
+-----------------
+
+With this comparator the first point of each trip sweep in the comp_delay bench failed to converge at -40 C, with one comparator held close to its trip and level_down and the kit buffer behind it. The bench now places 10 GOhm from every node to ground (option rshunt), which moves the trip by a few microvolts.
 
 Results
 -------
 
-=========  ==========  ==================  ===============================
-corner     temp (C)    pedestal (mV)       delay (ns), 0.32 to 1.48 V
-=========  ==========  ==================  ===============================
-typical    -40         6.23 to 6.69        26.1 to 26.7
-typical    125         5.36 to 5.73        34.1 to 34.5
-slow       -40         6.21 to 6.71        26.3 to 26.9
-slow       125         5.37 to 5.82        34.0 to 34.3
-fast       -40         6.24 to 6.68        26.0 to 26.6
-fast       125         5.34 to 5.68        34.0 to 34.6
-=========  ==========  ==================  ===============================
+=========  ==========  ==============  ===============  ===========
+corner     temp (C)    pedestal (mV)   delay (ns)       supply (uA)
+=========  ==========  ==============  ===============  ===========
+typical    -40         5.03 to 5.42    14.1 to 14.5     22.6
+typical    125         4.78 to 5.14    22.7 to 23.0     22.3
+slow       -40         4.73 to 5.16    17.5 to 17.8     22.1
+slow       125         4.48 to 4.93    24.5 to 24.7     21.9
+fast       -40         5.37 to 5.76    11.3 to 11.7     23.2
+fast       125         5.10 to 5.44    21.8 to 22.2     22.8
+=========  ==========  ==============  ===============  ===========
 
-Over 16 mismatch samples at typical the trip point lies 5.6 to 6.3 mV above the held input on average, with a sigma of 1.2 to 1.8 mV at the five points. The supply current is 19.4 to 21.0 uA. The first stage gain is 14.8 to 15.2 at typical. The comparator puts about 105 fF on inn above its trip, 140 fF at the trip and up to 190 fF well below it, where XM2 carries the whole tail current and leaves saturation. With the held input at 1.6 V it stays near 180 fF from 0.3 to 1.2 V of ramp and falls to 100 fF at 1.5 V.
+Over 16 mismatch samples at each corner the trip lies 4.6 to 5.6 mV above the held input on average, with a sigma of 1.21 to 1.50 mV at the five points. The stage gains at typical are 12.7, 5.8 and 37. The comparator puts 186 fF on inn at 0.3 V below its trip, falling to 164 fF at 0.9 V and 73 fF at 1.35 V, because XM2 leaves the linear region as the ramp rises. That step sits inside the ramp's fit window and raises the ramp INL at typical to 1.57 mV.
 
-The delay misses the 25 ns aim by about 10 ns at 125 C. Most of it is the second stage, which starts each decision saturated low and must charge its node through the small current of XM5's falling gate drive. A short XM5 (0.7/1) brought the delay to 22 ns at the slow corner at 125 C, but it moved the pedestal out of its window over temperature.
+In the span bench the 0.30 V comparator falls 41 to 93 ns after the charge edge at typical and 45 to 102 ns at slow (3 sigma within 10 to 129 ns). At fast the falls split into two groups, 76 to 97 ns and 24 to 33 ns, and one sample fell 17 ns before the charge edge after toggling while the hold and ramp settled. The first cut showed no such split at fast (48 to 99 ns). At fast the release already puts the ramp 2.4 mV above the hold, about half of the pedestal, and the ramp then jumps by about 1.4 mV within 10 ns of the charge edge. In a sample from the late group the comparator output sagged to 3.0 V right after the charge edge and recovered before its real fall, so the second stage, which now sits in its linear range near the trip, is disturbed at the charge edge. The cause is not found yet, and the span rows at fast are missed.
 
-The figures are from schematic simulations: ``signoff sim signoff/cerslope.toml comp_delay`` at the typical, slow and fast corners with 16 samples, and standalone DC sweeps of the trip point and first node at the same corners, which are not kept in the project.
+The figures are from ``signoff sim signoff/cerslope.toml comp_delay``, ``span`` and ``ramp_inl`` at the typical, slow and fast corners, and from standalone DC, AC and gate-offset sweeps that are not kept in the project.
