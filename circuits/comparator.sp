@@ -7,6 +7,11 @@ XMB1 ibias ibias vss vss sg13_hv_nmos w=2u l=2u ng=1
 XMB2 pbias ibias vss vss sg13_hv_nmos w=2u l=2u ng=1
 * PMOS unit, 1.875 uA at about 0.15 V of saturation voltage
 XMB3 pbias pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+* Charge from the phase edges reaches ibias, a small node behind a
+* cascode, and dipped it by 60 mV for 15 ns at every charge edge. That
+* moved the tail and load currents of a comparator close to its trip.
+* 0.5 pF holds the dip to a few mV.
+XCB ibias vss cap_cmim w=18u l=18u
 
 * tail, five units for about 10 uA
 * the low saturation voltage of the unit keeps the tail working with 1.75 V
