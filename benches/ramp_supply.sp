@@ -60,6 +60,12 @@ XR vrampr innr 0 charger chargebr vddar vddd ramp_copy
 .control
 set num_threads=1
 save vramp30 vramp36 vrampr#branch vinnr#branch
+* The filter nodes between the rhigh segments left the operating point
+* singular at the slow corner with three comparators in the deck. It fell
+* back to a transient start, and the 5 us gate-line filter was still
+* settling when charge started. 10 TOhm from every node to ground lets it
+* converge and moves no figure (10 GOhm did, by 5 % of the slope).
+option rshunt=1e13
 tran 1n 14.75u 0 10n
 
 * charge phase for the post script
