@@ -60,6 +60,11 @@ fast       125         5.10 to 5.44    21.8 to 22.2     22.8
 
 Over 16 mismatch samples at each corner the trip lies 4.6 to 5.6 mV above the held input on average, with a sigma of 1.21 to 1.50 mV at the five points. The stage gains at typical are 12.7, 5.8 and 37. The comparator puts 186 fF on inn at 0.3 V below its trip, falling to 164 fF at 0.9 V and 73 fF at 1.35 V, because XM2 leaves the linear region as the ramp rises. That step sits inside the ramp's fit window and raises the ramp INL at typical to 1.57 mV.
 
-In the span bench the 0.30 V comparator falls 41 to 93 ns after the charge edge at typical and 45 to 102 ns at slow (3 sigma within 10 to 129 ns). At fast the falls split into two groups, 76 to 97 ns and 24 to 33 ns, and one sample fell 17 ns before the charge edge after toggling while the hold and ramp settled. The first cut showed no such split at fast (48 to 99 ns). At fast the release already puts the ramp 2.4 mV above the hold, about half of the pedestal, and the ramp then jumps by about 1.4 mV within 10 ns of the charge edge. In a sample from the late group the comparator output sagged to 3.0 V right after the charge edge and recovered before its real fall, so the second stage, which now sits in its linear range near the trip, is disturbed at the charge edge. The cause is not found yet, and the span rows at fast are missed.
+Charge-edge kick at the fast corner
+-----------------------------------
+
+In the span bench the 0.30 V comparator first fell 41 to 93 ns after the charge edge at typical and 45 to 102 ns at slow, but at fast the falls split into two groups, 76 to 97 ns and 24 to 33 ns, and one sample fell before the charge edge. The span rows at fast were missed (3 sigma bounds -34 and 159 ns). Probing one sample of each group showed the cause. At every charge edge the ibias node, a small node behind the ramp's cascoded icomp output, dipped by about 60 mV for 15 ns. The dip moved the tail and load currents of a comparator that sits within a few millivolts of its trip, with its second stage in the linear range, so comparators with a small margin fell at once and the others recovered slowly and fell late. The first cut, whose second stage sat at a rail, shrugged the dip off.
+
+A 0.5 pF cap_cmim from ibias to vss, about 25 times the node's own capacitance, now slows the dip down. The dip itself was not probed again after the change; the span falls below show its effect. At the same time the track-and-hold switches were halved, because at fast they lowered the held 0.30 V by 3.2 mV, more than half of the pedestal. With both changes the falls at fast form one group again (35 to 106 ns) and every span row is met at every corner. With the cap but the old switches the rows still missed at fast (3 sigma lower bound -8.9 ns) and span_top missed at slow (8.9 ns against 10), so both changes are needed.
 
 The figures are from ``signoff sim signoff/cerslope.toml comp_delay``, ``span`` and ``ramp_inl`` at the typical, slow and fast corners, and from standalone DC, AC and gate-offset sweeps that are not kept in the project.
