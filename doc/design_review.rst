@@ -130,3 +130,84 @@ pending list (``signoff/pending``).
        0.9 V, so four code rows failed. The same swap is the planted fault
        ``fault_circuit``, which fails ``span_bottom_high``. Droop at 125 C
        is judged only through ``code_mid`` at the fast corner.
+   * - T1
+     - The 0.5/0.5 NMOS mirror load let the comparator's trip move by
+       -28.5 to +38.5 mV over 16 samples at typical. A negative offset
+       clips 0.30 V to 0, a positive one pushes 1.5 V past the last
+       decision at slow, and either makes the user's end-point fit wrong.
+     - serious
+     - A 22/2 ng=4 input pair on a 2.5/10 load with gain-limiting diodes,
+       an offset sigma of 1.31 mV from the kit's mismatch library, a
+       built-in pedestal, and a span bench with rows on both ends in 16
+       samples at every corner.
+     - Rows ``span_bottom``, ``span_bottom_high`` and ``span_top`` (3
+       sigma of 16 samples, every corner). ``comp_delay`` prints each
+       point's offset; 16 samples gave a sigma of 1.21 to 1.50 mV at the
+       five points at each corner (Corner and mismatch runs).
+   * - T2
+     - A large pair on a long load took 52 to 84 ns against the 40 ns row.
+     - serious
+     - Diodes across both gain nodes hold the stage gains near 13 and 6,
+       and a low-threshold inverter gives the last gain, so every stage
+       is linear near the trip. The first cut, with only the first node
+       limited, took 34.6 ns at 125 C (design note Comparator offset,
+       pedestal and delay).
+     - Rows ``comp_delay`` and ``comp_delay_mismatch``. Worst delay 24.65
+       ns at slow and 125 C on the schematic, against the plan's 25 ns.
+   * - T3
+     - The weak-inversion width-ratio formula gave four times the
+       pedestal, so 0.30 V read 5 to 6 and 1.5 V at slow read 511.
+     - serious
+     - The pedestal is set from DC sweeps at the three corners and both
+       temperatures. It comes from a 3.6 % narrower XM2 and from XM5
+       running above the load's current density, whose temperature
+       drifts cancel. It stays within 4.48 to 5.76 mV.
+     - ``comp_delay`` offsets without mismatch at every corner and
+       temperature; rows ``zero_030`` and ``top_150`` at every corner.
+   * - T4
+     - The last decision sees the comparator as it stood at charge edge
+       280 while charge lasted 283 edges, so a fall at 280.5 clocks read
+       511, and the bottom budget counted a reading of 2 as one clock.
+     - serious
+     - Sample and reset fall together at edge 3, charge runs from cycle 4
+       to 287 (284 cycles), and the last decision sees charge edge 281.
+       The bottom row asks for a fall 5 ns to 3 clocks less 10 ns after
+       the charge edge, the top row for a fall 10 ns before edge 281.
+     - RTL cases ``fall_after_charge``, ``fall_before_k281`` (281),
+       ``fall_after_k281``, ``fall_before_k282`` and ``fall_after_k282``
+       (511), ``fall_j283`` and ``fall_j284``; the span rows, whose bench
+       runs the converter's own frame.
+   * - T5
+     - 10/10 reference and ramp units give a current-ratio sigma of 0.51 %,
+       1.4 clocks at the slow 1.5 V crossing, and 3.1 % of samples read
+       511.
+     - serious
+     - 20/20 units (0.25 %), a cycle more of charge (T4), and the array
+       resized so vramp carries 9.8 pF at typical (19.97, then 20.00 um
+       units, as the comparator's input capacitance changed).
+     - Row ``span_top`` at every corner. At slow its 3 sigma lower bound
+       is only 10.2 ns against 10 ns in the 16 draws; the estimate from
+       the mismatch library (0.25 % of 276 clocks and 1.31 mV of offset)
+       puts 3 sigma at 113 ns against a nominal lead of 152 ns.
+   * - T6
+     - A 1 LSB pedestal floor lay below the offset spread, and a span
+       bench that held 0.30 V from a source never saw the TG's injection.
+     - serious
+     - Offset sigma of 1.31 mV, a pedestal near 5 mV, and a span bench that
+       feeds both inputs through the track-and-hold. The span bench also
+       found that the TG's injection at fast was 3.2 mV rather than the
+       planned 1.5 mV, and that a charge-edge dip on the comparator's
+       bias node made fast-corner falls split into two groups. The
+       switches were halved and ibias got 0.5 pF to vss.
+     - Rows ``span_bottom`` and ``span_bottom_high`` at every corner. The
+       3 sigma bounds of the 16 draws are 33 to 127 ns at typical, 31 to
+       137 ns at slow and 33 to 132 ns at fast (window 5 to 140 ns).
+   * - T7
+     - Sixteen samples estimate sigma only to about 18 %, so a design with
+       a true sigma of 1.7 mV reads above 2 mV for about 15 % of seed sets.
+     - minor
+     - The span rows are judged as 3 sigma about the mean of 16 samples,
+       and the comparator was sized for 1.31 mV from the mismatch library,
+       not to the draws.
+     - The span rows; the sizing table of the design note Comparator
+       offset, pedestal and delay.

@@ -37,14 +37,21 @@ Two commands do all set-up on a fresh machine of the project's kind:
 | command | what it does |
 |---|---|
 | `make typ` | builds the Python environment and the co-simulation library, runs the whole converter on transistors with the RTL at typical, and prints the codes for 0.45, 0.9 and 1.35 V |
-| `make test` | runs the measurement tests, the RTL testbench and `signoff run` on every configuration in `signoff/`, and prints the pending list |
+| `make test` | draws the ramp core, runs the measurement and layout-rule tests, the RTL testbench, the project's own LU.b and wide-metal check on the core, and `signoff run` on every configuration in `signoff/`, and prints the pending list |
 
-`.ci/run` installs what is missing and calls `make test`. `make corners`
-runs every simulated bench at each corner outside CI.
+`.ci/run` installs what is missing and calls `make test`. Three targets
+run outside CI and write their results into `doc/`:
+
+| command | what it does |
+|---|---|
+| `make core` | draws the ramp core, checks it (own rules, DRC, LVS, extraction) and runs both ramp benches on the extracted core |
+| `make corners` | every simulated bench at each corner, and comp_delay and span in 16 fixed-seed samples at each corner, into `doc/corners.rst` |
+| `make crossings` | the shortest bench of each block at the crossings of the specification's ranges (configuration `crossings/cerslope_crossings.toml`), into `doc/crossings.rst` |
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and
-`vlnggen`, Verilator, Icarus Verilog, Yosys with `read_slang`, the IHP
-SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`, and `signoff`.
+`vlnggen`, Verilator, Icarus Verilog, Yosys with `read_slang`, Magic,
+Netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
+`venv`, and `signoff`.
 `signoff` is the project's sign-off command. It runs every bench at the
 specification's corners and judges each figure against the locked limits
 in `signoff/cerslope.limits.toml`. Its last line is the verdict, and only
@@ -113,12 +120,12 @@ release.
 | block | file | job |
 |---|---|---|
 | th | `circuits/th.sp` | transmission gate into 2 pF of cap_cmim |
-| ramp | `circuits/ramp.sp` | cascode mirror from iref, cascode bias branch, gate-line filter to vdda, steering pair, 1.875 uA comparator bias leg |
+| ramp | `circuits/ramp.sp` | cascode mirror of 20/20 units from iref, cascode bias branch, gate-line filter to vdda, steering pair, 1.875 uA comparator bias leg; drawn in `layout/ramp.tcl` |
 | ramp_reset | `circuits/ramp_reset.sp` | 16 cap_cmim units and the NMOS reset switch to vstart |
-| comparator | `circuits/comparator.sp` | PMOS input pair, NMOS mirror load, NMOS common-source second stage, output inverter |
+| comparator | `circuits/comparator.sp` | 22/2 PMOS input pair on a long NMOS mirror, NMOS common-source second stage, low-threshold output inverter, with a diode across each gain node and a built-in pedestal of about 5 mV |
 | level_up | `circuits/level_up.sp` | 1.2 V to 3.3 V, both output polarities |
 | level_down | `circuits/level_down.sp` | 3.3 V to 1.2 V |
-| cerslope | `circuits/cerslope.sp` | analog top with estimated wire loads, included by the converter benches |
+| cerslope | `circuits/cerslope.sp` | analog top with estimated wire loads outside the drawn ramp core, included by the converter benches |
 | cerslope_ctrl | `rtl/cerslope_ctrl.sv` | conversion control |
 
 The bench supplies iref as a 0.9375 uA sink with 1 GOhm and 0.5 pF across
@@ -126,48 +133,95 @@ it, vstart as 0.3 V behind 100 Ohm, and the clock. Design failures met so
 far, with cause and fix, are in `doc/notes/`, and the review findings are
 in `doc/design_review.rst`.
 
+## Layout
+
+The ramp core is drawn by `layout/ramp.tcl`, a Magic script that places
+the kit's generated devices and draws straight wires between them. The
+five 20/20 source units sit in one row with a dummy at each end and the
+reference and ramp units in the middle, and the cascodes sit in a row
+above in the same order. The gate line runs over the n-well on vdda, the
+four rhigh segments of the filter lie in their own n-well on vdda, and the
+filter capacitor's top plate is on the gate line. A substrate ring on vss
+surrounds the block (260.6 by 78.5 um).
+
+![ramp core](doc/ramp_core.png)
+
+`make core` draws it into `build/layout/`, adds the nSD and EXTBlock layers
+that Magic leaves out of rhigh (`layout/ramp_layers.py`), measures LU.b and
+the wide-metal spacing rules with `scripts/layout_rules.py`, and runs
+`signoff run signoff/ramp_core.toml` (kit DRC, netgen LVS, capacitance
+extraction and the ramp_inl row on the extracted core) and the two ramp
+benches on the extracted core. `make core-png` redraws the picture. The
+ramp cell of `signoff/cerslope.toml` has its layout key, so every bench
+that uses the ramp simulates the extracted core.
+
 ## Results
 
-All figures below come from the `signoff run signoff/cerslope.toml` that
-`make test` made in a clean clone of this revision's circuits on
-2026-12-25. Every block is simulated from its
-schematic netlist with estimated wire loads, and no layout is drawn yet.
-"Transistors with logic" means the whole converter on transistors with the
-control's RTL in d_cosim. The model rows have no model yet.
+The figures below come from `make corners` and `make crossings` run on
+2026-12-25 at this revision, and the CI run of `make test` in a clean
+clone gave the same figures for every row it judges. Every block is
+simulated from its schematic netlist with estimated wire loads, except the
+ramp block, which is the capacitance extraction of the drawn core in every
+bench. "Transistors with logic" means the whole converter on transistors
+with the control's RTL in d_cosim. The model rows have no model yet.
 
 | row | limit | typical | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| ramp_inl (mV) | at most 2.3 | 0.116 | 0.094 | 0.154 | schematic, ramp bench | met |
-| ramp_supply, slope change (%) | at most 1 | 0.070 | 0.066 | 0.078 | schematic, ramp bench | met |
-| ripple_code (LSB) | at most 1 | 0 | 0 | not run | transistors with logic | met |
-| code_mid, 0.9 V | 102 to 154 | 128 | 140 | 115 | transistors with logic | met |
-| power (uW) | at most 360 | 96.6 | not run | not run | transistors, gate netlist for the control | met |
-| typ_code_045 | 26 to 38 | 32 | | | transistors with logic | met |
-| typ_code_090 | 122 to 134 | 128 | | | transistors with logic | met |
+| ramp_inl (mV) | at most 2.3 | 1.56 | 1.45 | 1.29 | extracted ramp core | met |
+| ramp_supply, slope change (%) | at most 1 | 0.33 | 0.33 | 0.15 | extracted ramp core | met |
+| ripple_code (LSB) | at most 1 | 1 | 0 | | transistors with logic | met |
+| code_mid, 0.9 V | 102 to 154 | 129 | 141 | 116 | transistors with logic | met |
+| power (uW) | at most 360 | 95.1 | | | transistors, gate netlist for the control | met |
+| typ_code_045 | 26 to 38 | 34 | | | transistors with logic | met |
+| typ_code_090 | 122 to 134 | 129 | | | transistors with logic | met |
 | typ_code_135 | 218 to 230 | 223 | | | transistors with logic | met |
-| comp_delay (ns), worst of 5 points at -40 and 125 C | at most 40 | 16.9 | 17.2 | 16.4 | schematic | met |
-| comp_delay_mismatch (ns), 16 samples | at most 40 | 17.2 | | | schematic | met |
+| comp_delay (ns), worst of 5 points at -40 and 125 C | at most 40 | 23.0 | 24.7 | 22.2 | schematic | met |
+| comp_delay_mismatch (ns), 16 samples | at most 40 | 19.7 | | | schematic | met |
 | model_agreement (LSB) | at most 0.25 | | | | model | not built |
 | dnl (LSB), stretch | at most 0.5 | | | | model | not built |
 | noise (LSB rms), stretch | at most 0.2 | | | | model | not built |
 | logic_bench (failures) | 0 | 0 | | | RTL in Icarus | met |
 | logic_reset (outputs) | 0 | | | | Icarus | not built |
 | flow_setup, flow_hold, flow_route | slack at least 0, no violation | | | | OpenROAD flow | not built |
-| zero_030, 0.30 V | at most 3 | 0 | 0 | 0 | transistors with logic | met |
-| top_150, 1.5 V crossed | at least 1 | 1 (code 255) | 1 (code 280) | 1 (code 230) | transistors with logic | met |
+| span_bottom (ns), 3 sigma of 16 samples | at least 5 | 33.3 | 30.5 | 33.1 | analog top, no logic | met |
+| span_bottom_high (ns), 3 sigma of 16 samples | at most 140 | 127.5 | 136.8 | 132.4 | analog top, no logic | met |
+| span_top (ns), 3 sigma of 16 samples | at least 10 | 1234 | 10.2 | 2453 | analog top, no logic | met |
+| zero_030, 0.30 V | at most 3 | 2 | 2 | 2 | transistors with logic | met |
+| top_150, 1.5 V crossed | at least 1 | 1 (code 254) | 1 (code 278) | 1 (code 231) | transistors with logic | met |
 | level_up edges (ns) | at most 5 | 0.99 | 1.68 | 0.81 | schematic | met |
 | level_down edges (ns) | at most 5 | 0.48 | 0.74 | 0.41 | schematic | met |
 
-The last four rows are the project's own. The power figure is 73.7 uW from
-the converter frame (vdda, with shifters and interface cells on vddd) and
-22.9 uW from the control's gate netlist. Other figures printed by the
-benches at typical: ramp current ripple for 50 mVpp at 1 MHz on vdda is
-0.15 % (0.21 % at fast), the comparator's own coupling from vdda is a
-further 0.37 % of the ramp current, reset settles from 1.75 V to 0.1 LSB
-in 65 ns, and the comparator draws 21.6 uA. Over the 16 mismatch samples
-the comparator offset reaches 38.5 mV (about 16 mV rms), which moves every
-code and is removed by the user's end-point fit. The margin that leaves at
-the top of the span is on the pending list.
+The last seven rows are the project's own. The ramp core itself passes
+`signoff run signoff/ramp_core.toml` with no DRC error, an LVS match and
+its ramp_inl row at every corner, and the project's LU.b and wide-metal
+check finds no violation on it.
+
+Two margins are thin. The slow corner's span_top reads 10.2 ns in its 16
+draws against 10 ns, while the estimate from the kit's mismatch library
+(a ramp current ratio sigma of 0.25 % over 276 clocks and 1.31 mV of
+comparator offset) gives a 3 sigma spread of 113 ns against a nominal lead
+of 152 ns. The slow corner's span_bottom_high reads 136.8 ns against 140
+ns. The comparator's offset sigma, estimated from the mismatch library, is
+1.31 mV. The 16 draws give 1.09 to 1.63 mV over the five span points (the
+1.48 V point is above 1.5 mV at every corner), which is within the 18 %
+that 16 samples resolve.
+
+Other figures from the same runs at typical: the ramp current ripple for
+50 mVpp at 1 MHz on vdda is 0.22 % (0.25 % at slow), the comparator's own
+coupling from vdda is a further 1.06 % of the ramp current (1.36 % at
+fast), reset settles from 1.75 V to 0.1 LSB in 72 ns (96 ns at fast), and
+the comparator draws 22.6 uA (23.4 uA at most in mismatch). The
+comparator's pedestal is 4.48 to 5.76 mV without mismatch over every
+corner and temperature. The power figure is 72.0 uW from the converter
+frame (vdda, with shifters and interface cells on vddd) and 23.2 uW from
+the control's gate netlist.
+
+At the crossings of the specification's ranges every block's shortest
+bench meets its rows without mismatch. The thinnest are ramp_inl at ff, -40
+C and 3.6 V (2.20 mV against 2.3 mV) and span_top with ff transistors and
+wcs passives (70.9 ns), which is less than the slow corner's 3 sigma
+spread, so that crossing would likely clip the top of the span in
+mismatch. No mismatch run was made at the crossings.
 
 The rows not met or not built are listed with their reasons in
 `signoff/pending`, which `make test` prints.
@@ -185,6 +239,7 @@ power decks from runs of the decks that the power command writes.
 | ramp_supply | the ramp at 3.0 and 3.6 V, and an .ac run from vdda | 3 s |
 | comp_delay | five comparators on a nominal ramp, with DC trip points | 6 s (22 runs) |
 | level_shift | both shifters with kit-cell drivers and loads | 2 s |
+| span | two analog tops through one frame, PWL phases, no logic | 15 s (16 samples at each corner) |
 | convert | whole converter with the RTL, five conversions | 5.4 min (1.1 min a conversion) |
 | ripple | whole converter with the RTL, four conversions with supply ripple | 4.5 min |
 | power | the converter frame and the control's gate netlist side by side | 19 min (gate netlist), 1.3 min (frame) |
