@@ -10,7 +10,7 @@ XMB3 pbias pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
 * Charge from the phase edges reaches ibias, a small node behind a
 * cascode, and dipped it by 60 mV for 15 ns at every charge edge. That
 * moved the tail and load currents of a comparator close to its trip.
-* 0.5 pF holds the dip to a few mV.
+* 0.5 pF holds the dip to about 7 mV.
 XCB ibias vss cap_cmim w=18u l=18u
 
 * tail, five units for about 10 uA

@@ -4,7 +4,7 @@
 * transmission gate
 * Both halves at minimum L and small W keep the channel charge small. At
 * 0.3 V only the NMOS conducts, and its charge lowers the held input by
-* about 1.6 mV at the fast corner, which the comparator's pedestal must
+* about 1.5 mV at the fast corner, which the comparator's pedestal must
 * cover. A full-span step still settles to 0.1 LSB well within the 150 ns
 * track phase from a 1 kOhm source.
 XMN vin sample_h hold vss sg13_hv_nmos w=1u l=0.45u ng=1

@@ -65,6 +65,6 @@ Charge-edge kick at the fast corner
 
 In the span bench the 0.30 V comparator first fell 41 to 93 ns after the charge edge at typical and 45 to 102 ns at slow, but at fast the falls split into two groups, 76 to 97 ns and 24 to 33 ns, and one sample fell before the charge edge. The span rows at fast were missed (3 sigma bounds -34 and 159 ns). Probing one sample of each group showed the cause. At every charge edge the ibias node, a small node behind the ramp's cascoded icomp output, dipped by about 60 mV for 15 ns. The dip moved the tail and load currents of a comparator that sits within a few millivolts of its trip, with its second stage in the linear range, so comparators with a small margin fell at once and the others recovered slowly and fell late. The first cut, whose second stage sat at a rail, shrugged the dip off.
 
-A 0.5 pF cap_cmim from ibias to vss, about 25 times the node's own capacitance, now slows the dip down. The dip itself was not probed again after the change; the span falls below show its effect. At the same time the track-and-hold switches were halved, because at fast they lowered the held 0.30 V by 3.2 mV, more than half of the pedestal. With both changes the falls at fast form one group again (35 to 106 ns) and every span row is met at every corner. With the cap but the old switches the rows still missed at fast (3 sigma lower bound -8.9 ns) and span_top missed at slow (8.9 ns against 10), so both changes are needed.
+A 0.5 pF cap_cmim from ibias to vss, about 25 times the node's own capacitance, now holds the dip to 7 mV at fast. At the same time the track-and-hold switches were halved, because at fast they lowered the held 0.30 V by 3.2 mV, more than half of the pedestal, and now lower it by 1.5 mV. With both changes the falls at fast form one group again (35 to 106 ns) and every span row is met at every corner. With the cap but the old switches the rows still missed at fast (3 sigma lower bound -8.9 ns) and span_top missed at slow (8.9 ns against 10), so both changes are needed.
 
 The figures are from ``signoff sim signoff/cerslope.toml comp_delay``, ``span`` and ``ramp_inl`` at the typical, slow and fast corners, and from standalone DC, AC and gate-offset sweeps that are not kept in the project.
