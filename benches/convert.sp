@@ -1,7 +1,8 @@
 * cerslope convert bench
-* Five conversions at 0.30, 0.45, 0.9, 1.35 and 1.5 V. Each input is applied
+* Five conversions at 1.5, 0.30, 0.45, 0.9 and 1.35 V. Each input is applied
 * at cycle 0 of its frame and then stepped to the far end of the span when
-* the ramp starts, so the codes also judge the hold.
+* the ramp starts, so the codes also judge the hold. 0.30 V follows a
+* full-scale ramp, so reset must bring the ramp back from its top.
 .include $ROOT/benches/harness.sp
 
 .param frame={288*tclk}
@@ -10,16 +11,16 @@
 VDDA vdda_src 0 {vdd}
 RDDA vdda_src vdda 1
 
-VIN vin_src 0 PWL(0 0.30
-+ {tstart+tcharge} 0.30 {tstart+tcharge+1n} 1.50
-+ {tstart+frame} 1.50 {tstart+frame+1n} 0.45
-+ {tstart+frame+tcharge} 0.45 {tstart+frame+tcharge+1n} 1.50
-+ {tstart+2*frame} 1.50 {tstart+2*frame+1n} 0.90
-+ {tstart+2*frame+tcharge} 0.90 {tstart+2*frame+tcharge+1n} 0.30
-+ {tstart+3*frame} 0.30 {tstart+3*frame+1n} 1.35
-+ {tstart+3*frame+tcharge} 1.35 {tstart+3*frame+tcharge+1n} 0.30
-+ {tstart+4*frame} 0.30 {tstart+4*frame+1n} 1.50
-+ {tstart+4*frame+tcharge} 1.50 {tstart+4*frame+tcharge+1n} 0.30)
+VIN vin_src 0 PWL(0 1.50
++ {tstart+tcharge} 1.50 {tstart+tcharge+1n} 0.30
++ {tstart+frame} 0.30 {tstart+frame+1n} 0.30
++ {tstart+frame+tcharge} 0.30 {tstart+frame+tcharge+1n} 1.50
++ {tstart+2*frame} 1.50 {tstart+2*frame+1n} 0.45
++ {tstart+2*frame+tcharge} 0.45 {tstart+2*frame+tcharge+1n} 1.50
++ {tstart+3*frame} 1.50 {tstart+3*frame+1n} 0.90
++ {tstart+3*frame+tcharge} 0.90 {tstart+3*frame+tcharge+1n} 0.30
++ {tstart+4*frame} 0.30 {tstart+4*frame+1n} 1.35
++ {tstart+4*frame+tcharge} 1.35 {tstart+4*frame+tcharge+1n} 0.30)
 
 .control
 set num_threads=1

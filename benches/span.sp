@@ -36,8 +36,8 @@ CDDD vddd 0 100p
 
 * phases at vddd
 VSAMPLE sample_src 0 PWL(0 0 {tstart} 0 {tstart+tedge} {vddd} {tsample_end} {vddd} {tsample_end+tedge} 0)
-VRESET reset_src 0 PWL(0 {vddd} {tsample_end} {vddd} {tsample_end+tedge} 0)
-VCHARGE charge_src 0 PWL(0 0 {tcharge} 0 {tcharge+tedge} {vddd})
+VRESET reset_src 0 PWL(0 0 {tstart} 0 {tstart+tedge} {vddd} {tsample_end} {vddd} {tsample_end+tedge} 0)
+VCHARGE charge_src 0 PWL(0 {vddd} {tstart} {vddd} {tstart+tedge} 0 {tcharge} 0 {tcharge+tedge} {vddd})
 RSAMPLE sample_src sample_in 100
 RRESET reset_src reset_in 100
 RCHARGE charge_src charge_in 100
@@ -67,7 +67,8 @@ XBOTTOM bottom_src sample_in reset_in charge_in comp_bottom vdda vddd span_copy
 XTOP top_src sample_in reset_in charge_in comp_top vdda vddd span_copy
 
 * Each hold starts at the other end of the span and each ramp at the top of
-* a previous ramp, so sampling and reset settle from a full step.
+* a previous ramp, still charging until the frame starts, so sampling and
+* reset settle from a full step within the frame's own three cycles.
 .ic v(xbottom.xadc.hold)=1.5 v(xtop.xadc.hold)=0.3
 + v(xbottom.xadc.vramp)=1.75 v(xtop.xadc.vramp)=1.75
 

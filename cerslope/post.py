@@ -12,7 +12,7 @@ IREF = 0.9375e-6
 READOUT_THRESHOLD = 0.5
 
 # input of each frame of the convert bench, in order
-CONVERT_INPUTS = [("030", 0.30), ("045", 0.45), ("090", 0.90), ("135", 1.35), ("150", 1.50)]
+CONVERT_INPUTS = [("150", 1.50), ("030", 0.30), ("045", 0.45), ("090", 0.90), ("135", 1.35)]
 RIPPLE_FRAMES = 4
 
 

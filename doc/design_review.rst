@@ -6,7 +6,11 @@ and a second reading of the plan against the specification added three
 cases (S1 to S3). After the whole converter ran at typical, its comparator
 was simulated in 16 mismatch samples and the changed plan (span ends,
 comparator sizing, frame, drawn ramp core) was read once more with short
-trial runs of resized comparator copies (T1 to T7). Each finding below holds for the plan as it was written.
+trial runs of resized comparator copies (T1 to T7). The comparator and
+track-and-hold as built were then read once more against the
+specification and the plan, with short runs of copies of the benches (U1
+to U3). That reading came after those blocks had been simulated, not
+before. Each finding below holds for the plan as it was written.
 The table gives the failing case, its severity, what was changed, and the
 test or run that covers it now. Rows marked as not run yet stay on the
 pending list (``signoff/pending``).
@@ -211,3 +215,41 @@ pending list (``signoff/pending``).
        not to the draws.
      - The span rows; the sizing table of the design note Comparator
        offset, pedestal and delay.
+   * - U1
+     - Fast corner, 0.30 V converted right after a full-scale ramp. The
+       search began at charge edge 0, which looks at the comparator at
+       frame edge 2, inside reset. The comparator, low after the last
+       ramp, came back high only 102 ns after the reset edge (115 ns at
+       ff, 125 C and 3.0 V), so the result was 0 where 2 was due. Neither
+       convert (0.30 V first, from an initial condition) nor span (reset
+       held from the start) showed it.
+     - serious
+     - The search starts at charge edge 2, so only the comparator from the
+       charge edge on counts. convert now converts 1.5 V and then 0.30 V,
+       and span raises reset at the frame's edge 0 from a charging ramp.
+     - RTL cases ``low_in_reset``, ``low_until_charge`` and
+       ``high_at_charge_only`` (each fails on the old control). Rows
+       ``zero_030`` and the span rows at every corner.
+   * - U2
+     - After its decision the comparator draws 31 uA at typical and 44 uA
+       at ff, -40 C and 3.6 V, against the plan's 25 uA. The second node
+       sits near 1.5 V with the output low, where its diode carries about
+       9 uA and the 0.3/1 inverter PMOS stays on. comp_ua is taken before
+       the trip and never sees it.
+     - minor
+     - Not fixed in this revision. A longer inverter PMOS would move the
+       inverter threshold that the pedestal is tuned to, and the power
+       row (95 uW against 360 uW) includes this current.
+     - Row ``power`` at typical. Listed in ``signoff/pending`` as
+       ``comp_current_after_trip``.
+   * - U3
+     - The pair's kickback onto the 2 pF hold moves the trip by 0.03 mV at
+       0.30 V up to 7.6 mV at 1.5 V at typical (a floating hold against a
+       hold from 1 kOhm). Most of it is a 0.63 % gain error that the
+       end-point fit removes; up to 0.95 mV (0.2 LSB) remains near 0.38
+       V. comp_delay drives its inputs from 1 kOhm and leaves it out.
+     - minor
+     - No change. The span and convert benches run the hold as built, so
+       their rows include the kick. The model must take the trip from a
+       bench with the hold as built.
+     - Rows ``span_top``, ``top_150`` and the code rows.

@@ -73,17 +73,19 @@ module cerslope_ctrl (
     end
 
   // crossing search
-  // Edge j of the charge phase begins cycle 4 + j and looks at comp_sync as
-  // it stood before the edge. A low at j <= 2 reads 0 rather than wrapping.
+  // Edge j of the charge phase begins cycle 4 + j and looks at comp_sync,
+  // which shows the comparator as it stood at charge edge j - 2. The search
+  // starts at j = 2, so only the comparator from the charge edge on counts.
+  // Earlier samples fall in reset, where the comparator may still be
+  // recovering from the previous ramp, and a low there must not read 0.
   logic       found;
   logic [8:0] crossing;
   logic       first_low;
   logic [8:0] latched;
   logic [8:0] result;
 
-  assign first_low = upcoming >= 9'(CHARGE_FIRST) && !found && !comp_sync;
-  assign latched   = upcoming <= 9'(CHARGE_FIRST + LATENCY) ? 9'd0
-                   : upcoming - 9'(CHARGE_FIRST + LATENCY);
+  assign first_low = upcoming >= 9'(CHARGE_FIRST + LATENCY) && !found && !comp_sync;
+  assign latched   = upcoming - 9'(CHARGE_FIRST + LATENCY);
   assign result    = first_low ? latched : crossing;
 
   always_ff @(posedge clk or negedge rst_sync_n)

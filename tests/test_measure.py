@@ -147,7 +147,7 @@ def write_results(folder, codes):
 
 
 def test_convert_figures(tmp_path):
-    write_results(tmp_path, [0, 32, 128, 224, 262])
+    write_results(tmp_path, [262, 0, 32, 128, 224])
     figures = post.convert(tmp_path)
     assert figures["code_030"] == 0 and figures["code_090"] == 128 and figures["code_150"] == 262
     assert figures["over_150"] == 1 and figures["crossed_150"] == 1

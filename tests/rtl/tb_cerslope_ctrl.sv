@@ -146,6 +146,10 @@ module tb_cerslope_ctrl;
     run_case("fall_before_k282", 1, at_edge(282) - 0.3ns, NONE,    NONE,       511);
     run_case("fall_after_k282", 1, at_edge(282) + 0.3ns, NONE,     NONE,       511);
     run_case("fall_rise_fall",  1, at_j(40) + 3.7ns,     at_j(60), at_j(100),   38);
+    // low through reset, as a comparator still recovering from the last ramp
+    run_case("low_in_reset",    1, 5ns,       2 * PERIOD + 30ns, at_j(130),        128);
+    run_case("low_until_charge", 1, 5ns,      at_edge(0) - 6ns,  at_j(50),          48);
+    run_case("high_at_charge_only", 1, 5ns,   at_edge(0) - 6ns,  at_edge(0) + 8ns,   1);
     run_case("fall_j0_again",   1, at_j(0) + 9.1ns,      NONE,     NONE,         0);
 
     // asynchronous reset assertion

@@ -75,10 +75,12 @@ The comparator output is high while the ramp is below the held input. It
 passes a two-flop synchroniser. We number the clock edges of the charge
 phase from j = 0, the edge that raises charge, to j = 283, and the result
 is j - 2 at the first edge that sees the synchronised comparator low. The
-two cycles are the synchroniser's latency and are never fitted. A
-comparator that falls between charge edges k - 1 and k reads k, and one
-that is already low when charge rises reads 0, so an input at or below the
-ramp start never wraps to full scale. The last decision, at j = 283, sees
+two cycles are the synchroniser's latency and are never fitted. The search
+starts at j = 2, so only the comparator from the charge edge on counts,
+and a comparator still recovering from the last ramp during reset reads
+nothing. A comparator that falls between charge edges k - 1 and k reads k,
+and one that is already low when charge rises reads 0, so an input at or
+below the ramp start never wraps to full scale. The last decision, at j = 283, sees
 the comparator as it stood at charge edge 281. With no crossing at all the
 result is 511.
 
