@@ -74,3 +74,9 @@ schematic figures are from the same benches without that key. The runs with
 capacitors taken out were ngspice reruns of the typical decks that signoff
 wrote, with edited copies of the extracted netlist, and are not kept in the
 project.
+
+These figures were taken with the comparator that the converter first
+had, whose input capacitance hardly moves along the ramp. With the present
+comparator the extracted ramp INL is 1.56 mV at typical, 1.45 mV at slow
+and 1.29 mV at fast, most of it from the comparator's input (see the note
+on the comparator's offset, pedestal and delay).

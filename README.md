@@ -173,7 +173,7 @@ with the control's RTL in d_cosim. The model rows have no model yet.
 | ramp_supply, slope change (%) | at most 1 | 0.33 | 0.33 | 0.15 | extracted ramp core | met |
 | ripple_code (LSB) | at most 1 | 1 | 0 | | transistors with logic | met |
 | code_mid, 0.9 V | 102 to 154 | 129 | 141 | 116 | transistors with logic | met |
-| power (uW) | at most 360 | 95.1 | | | transistors, gate netlist for the control | met |
+| power (uW) | at most 360 | 128.8 | | | transistors, gate netlist for the control | met |
 | typ_code_045 | 26 to 38 | 34 | | | transistors with logic | met |
 | typ_code_090 | 122 to 134 | 129 | | | transistors with logic | met |
 | typ_code_135 | 218 to 230 | 223 | | | transistors with logic | met |
@@ -185,9 +185,9 @@ with the control's RTL in d_cosim. The model rows have no model yet.
 | logic_bench (failures) | 0 | 0 | | | RTL in Icarus | met |
 | logic_reset (outputs) | 0 | | | | Icarus | not built |
 | flow_setup, flow_hold, flow_route | slack at least 0, no violation | | | | OpenROAD flow | not built |
-| span_bottom (ns), 3 sigma of 16 samples | at least 5 | 33.3 | 30.5 | 33.1 | analog top, no logic | met |
-| span_bottom_high (ns), 3 sigma of 16 samples | at most 140 | 127.5 | 136.8 | 132.4 | analog top, no logic | met |
-| span_top (ns), 3 sigma of 16 samples | at least 10 | 1234 | 10.2 | 2453 | analog top, no logic | met |
+| span_bottom (ns), 3 sigma of 16 samples | at least 5 | 33.3 | 41.5 | 32.6 | analog top, no logic | met |
+| span_bottom_high (ns), 3 sigma of 16 samples | at most 140 | 127.3 | 128.4 | 132.5 | analog top, no logic | met |
+| span_top (ns), 3 sigma of 16 samples | at least 10 | 1235 | 10.6 | 2453 | analog top, no logic | met |
 | zero_030, 0.30 V | at most 3 | 2 | 2 | 2 | transistors with logic | met |
 | top_150, 1.5 V crossed | at least 1 | 1 (code 254) | 1 (code 278) | 1 (code 231) | transistors with logic | met |
 | level_up edges (ns) | at most 5 | 0.99 | 1.68 | 0.81 | schematic | met |
@@ -198,12 +198,11 @@ The last seven rows are the project's own. The ramp core itself passes
 its ramp_inl row at every corner, and the project's LU.b and wide-metal
 check finds no violation on it.
 
-Two margins are thin. The slow corner's span_top reads 10.2 ns in its 16
+One margin is thin. The slow corner's span_top reads 10.6 ns in its 16
 draws against 10 ns, while the estimate from the kit's mismatch library
 (a ramp current ratio sigma of 0.25 % over 276 clocks and 1.31 mV of
 comparator offset) gives a 3 sigma spread of 113 ns against a nominal lead
-of 152 ns. The slow corner's span_bottom_high reads 136.8 ns against 140
-ns. The comparator's offset sigma, estimated from the mismatch library, is
+of 152 ns. The comparator's offset sigma, estimated from the mismatch library, is
 1.31 mV. The 16 draws give 1.09 to 1.63 mV over the five span points (the
 1.48 V point is above 1.5 mV at every corner), which is within the 18 %
 that 16 samples resolve.
@@ -214,9 +213,11 @@ coupling from vdda is a further 1.06 % of the ramp current (1.36 % at
 fast), reset settles from 1.75 V to 0.1 LSB in 72 ns (96 ns at fast), and
 the comparator draws 22.6 uA (23.4 uA at most in mismatch). The
 comparator's pedestal is 4.48 to 5.76 mV without mismatch over every
-corner and temperature. The power figure is 72.0 uW from the converter
-frame (vdda, with shifters and interface cells on vddd) and 23.2 uW from
-the control's gate netlist.
+corner and temperature. The power figure is 105.8 uW from the converter
+frame (vdda, with shifters and interface cells on vddd) and 23.0 uW from
+the control's gate netlist. The comparator draws 31 uA once it has
+decided (on the pending list against its 25 uA budget), and that is most
+of the frame's analog power.
 
 At the crossings of the specification's ranges every block's shortest
 bench meets its rows without mismatch. The thinnest are ramp_inl at ff, -40
@@ -249,5 +250,5 @@ power decks from runs of the decks that the power command writes.
 
 The gate-level power deck runs with KLU and a relative tolerance of 3e-4,
 which brought it from 29 to 19 CPU minutes and moved its figure by 1.3 %
-(see `doc/notes/ctrl_power_deck.rst`). The whole `make test` took 19
-minutes on 8 cores.
+(see `doc/notes/ctrl_power_deck.rst`). The whole `.ci/run` took 18.9
+minutes on 8 cores (73.6 CPU minutes) in a clean clone with an empty HOME.
