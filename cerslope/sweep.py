@@ -32,7 +32,7 @@ WORKERS = 8
 CORNERS = ["typical", "slow", "fast"]
 CROSSINGS = ["slow", "fast_hot_low", "slow_hot", "fast_cold", "slow_mos_fast_passives", "fast_mos_slow_passives"]
 
-# (configuration, bench, corner or None for all, samples)
+# each run is (bench, corner or None for every corner, samples or None for the rows' own)
 SWEEPS = {
     "corners": {
         "config": "signoff/cerslope.toml",
@@ -56,14 +56,14 @@ SWEEPS = {
 
 
 def figures_of(folder, names):
-    """The named figures that a run printed in its deck and post logs; several values of a name stay a list."""
+    """The named figures that a run printed in its deck and post logs, the last value of each."""
     found = {}
     for log in ("run.log", "post.log"):
         path = folder / log
         if path.is_file():
             for name, value in FIGURE.findall(path.read_text(errors="replace")):
-                found.setdefault(name, []).append(float(value))
-    return {name: found[name][-1] for name in names if name in found}
+                found[name] = float(value)
+    return {name: found[name] for name in names if name in found}
 
 
 def run(config, bench, corner, samples, out):
@@ -102,8 +102,8 @@ def nominal_table(bench, runs):
 
 
 def sample_table(bench, runs):
-    samples = sorted(((SAMPLE.match(where).group(1), int(SAMPLE.match(where).group(2)), where)
-                      for where in runs if SAMPLE.match(where)))
+    matches = ((SAMPLE.match(where), where) for where in runs)
+    samples = sorted((match.group(1), int(match.group(2)), where) for match, where in matches if match)
     if not samples:
         return []
     names = FIGURES[bench]
