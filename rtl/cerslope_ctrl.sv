@@ -23,29 +23,14 @@ module cerslope_ctrl (
   localparam int unsigned LATENCY       = 2;
   localparam logic [8:0]  NO_CROSSING   = 9'd511;
 
-  // reset synchroniser
-  logic rst_meta, rst_sync_n;
+  // synchronisers
+  // The reset is cleared at once and released two edges later. The
+  // comparator is cleared by the released reset, so it is never sampled
+  // while the control is still in reset.
+  logic rst_sync_n, comp_sync;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      rst_meta   <= 1'b0;
-      rst_sync_n <= 1'b0;
-    end else begin
-      rst_meta   <= 1'b1;
-      rst_sync_n <= rst_meta;
-    end
-
-  // comparator synchroniser
-  logic comp_meta, comp_sync;
-
-  always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) begin
-      comp_meta <= 1'b0;
-      comp_sync <= 1'b0;
-    end else begin
-      comp_meta <= comp;
-      comp_sync <= comp_meta;
-    end
+  cerslope_sync reset_synchroniser (.clk, .clear_n(rst_n), .d(1'b1), .q(rst_sync_n));
+  cerslope_sync comp_synchroniser (.clk, .clear_n(rst_sync_n), .d(comp), .q(comp_sync));
 
   // frame counter
   // The counter holds the cycle that the next edge begins, so that its reset

@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 CTRL_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CTRL_LIBERTY ?= $(CTRL_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CTRL_CELLS ?= $(CTRL_STDCELL)/spice/sg13g2_stdcell.spice
-CTRL_RTL := rtl/cerslope_ctrl.sv
+CTRL_RTL := rtl/cerslope_sync.sv rtl/cerslope_ctrl.sv
 
 .PHONY: cosim logic-bench ctrl-synth ctrl-gates
 
@@ -23,7 +23,7 @@ build/cosim/cerslope_cosim.so: rtl/cerslope_cosim.sv $(CTRL_RTL)
 	mkdir -p build/cosim
 	ln -sf ../../rtl/cerslope_cosim.sv build/cosim/cerslope_cosim.v
 	cd build/cosim && ngspice vlnggen -- --top-module cerslope_cosim \
-	  cerslope_cosim.v ../../rtl/cerslope_ctrl.sv > vlnggen.log 2>&1
+	  cerslope_cosim.v $(addprefix ../../,$(CTRL_RTL)) > vlnggen.log 2>&1
 	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
 # Synthesis

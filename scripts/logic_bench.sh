@@ -15,16 +15,21 @@ done
 mkdir -p "$work"
 cd "$root"
 
-if ! iverilog -g2012 -Wall -Wno-timescale -o "$work/tb_cerslope_ctrl.vvp" \
-    rtl/cerslope_ctrl.sv tests/rtl/tb_cerslope_ctrl.sv; then
-  echo "logic_bench: compile failed" >&2
-  exit 1
-fi
+# testbench, then the reset test
+# The figures are judged downstream, so only a missing figure fails here.
+run() {
+  local bench=$1 figure=$2
+  if ! iverilog -g2012 -Wall -Wno-timescale -o "$work/$bench.vvp" \
+      rtl/cerslope_sync.sv rtl/cerslope_ctrl.sv "tests/rtl/$bench.sv"; then
+    echo "logic_bench: $bench does not compile" >&2
+    return 1
+  fi
+  (cd "$work" && vvp -n "$bench.vvp") | tee "$work/$bench.log"
+  if ! grep -Eq "^$figure = [0-9]+\$" "$work/$bench.log"; then
+    echo "logic_bench: $bench printed no $figure line" >&2
+    return 1
+  fi
+}
 
-# The failure count is judged downstream, so only a missing count fails here.
-(cd "$work" && vvp -n tb_cerslope_ctrl.vvp) | tee "$work/tb_cerslope_ctrl.log"
-
-if ! grep -Eq '^bench_failures = [0-9]+$' "$work/tb_cerslope_ctrl.log"; then
-  echo "logic_bench: no bench_failures line" >&2
-  exit 1
-fi
+run tb_cerslope_ctrl bench_failures || exit 1
+run tb_cerslope_reset reset_unknowns || exit 1

@@ -1,0 +1,91 @@
+// Reset test of cerslope_ctrl: no output bit may be unknown after reset
+`timescale 1ns/1ps
+
+module tb_cerslope_reset;
+
+  localparam realtime PERIOD = 50ns;
+  localparam int      FRAME  = 288;
+  localparam int      BITS   = 13;
+
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       comp;
+  logic       sample, reset, charge, over, valid;
+  logic [7:0] code;
+
+  cerslope_ctrl dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // unknown output bits
+  // Each bit is counted once, the first time it is seen as x or z. Checks
+  // run only while watching is set, from the fall of rst_n on.
+  logic [BITS-1:0] seen = '0;
+  logic            watching = 1'b0;
+  int              shown = 0;
+
+  function automatic logic [BITS-1:0] outputs();
+    return {sample, reset, charge, over, valid, code};
+  endfunction
+
+  task automatic check(input string where);
+    logic [BITS-1:0] now;
+    now = outputs();
+    for (int bit_index = 0; bit_index < BITS; bit_index++)
+      if (now[bit_index] !== 1'b0 && now[bit_index] !== 1'b1 && !seen[bit_index]) begin
+        seen[bit_index] = 1'b1;
+        if (shown < 10) begin
+          $display("unknown output bit %0d (%b) %s at %0.1f ns", bit_index, now[bit_index], where,
+                   $realtime);
+          shown++;
+        end
+      end
+  endtask
+
+  always @(posedge clk)
+    if (watching) begin
+      #1ns check("after an edge");
+      #(PERIOD - 2ns) check("before an edge");
+    end
+
+  task automatic edges(input int count);
+    repeat (count) @(posedge clk);
+  endtask
+
+  // Reset with the comparator unknown, released between edges. After the
+  // release the comparator is high until the middle of each charge phase.
+  task automatic reset_and_run(input realtime offset, input int held_edges);
+    #offset rst_n = 1'b0;
+    comp = 1'bx;
+    watching = 1'b1;
+    #1ns check("just after reset asserts");
+    edges(held_edges);
+    #(PERIOD / 3) rst_n = 1'b1;
+    comp = 1'b1;
+    check("at release");
+
+    // first frame after the release and the valid pulse that ends it
+    edges(3 + 150);
+    comp = 1'b0;
+    edges(FRAME - 150);
+    comp = 1'b1;
+    edges(3);
+  endtask
+
+  initial begin
+    // every flop and rst_n start unknown, as at power-up
+    rst_n = 1'bx;
+    comp  = 1'bx;
+    edges(2);
+    reset_and_run(7ns, 3);
+
+    // a second reset in the middle of a charge phase
+    edges(100);
+    comp = 1'b0;
+    reset_and_run(11ns, 2);
+
+    $display("reset_unknowns = %0d", $countones(seen));
+    $finish;
+  end
+
+endmodule
