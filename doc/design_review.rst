@@ -10,7 +10,12 @@ trial runs of resized comparator copies (T1 to T7). The comparator and
 track-and-hold as built were then read once more against the
 specification and the plan, with short runs of copies of the benches (U1
 to U3). That reading came after those blocks had been simulated, not
-before. Each finding below holds for the plan as it was written.
+before. The plan for the model, the control's reset test and flow, and
+the last two faults was read before they were built, with one-thread runs
+of the model's block decks on the extracted core, a few fault variants at
+slow, and Icarus runs of the reset test on the RTL and on the gate
+netlist (V1 to V11). Each finding below holds for the plan as it was
+written.
 The table gives the failing case, its severity, what was changed, and the
 test or run that covers it now. Rows marked as not run yet stay on the
 pending list (``signoff/pending``).
@@ -253,3 +258,108 @@ pending list (``signoff/pending``).
        their rows include the kick. The model must take the trip from a
        bench with the hold as built.
      - Rows ``span_top``, ``top_150`` and the code rows.
+   * - V1
+     - The rhigh noise check compared the ramp current noise integrated over
+       1 Hz to 1 GHz with and without the filter resistors' noise. That
+       total is set above 1 MHz and moved by 0.0018 %, so the check could
+       never pass, although rhigh raises the weighted ramp noise at 7 us
+       from 73.5 to 127.7 uV.
+     - serious
+     - The check compares the weighted ramp noise at mid-scale, where the
+       filter's noise lands, instead of the total.
+     - Bench ``model`` (its rhigh check at every corner), test
+       ``tests/test_model.py``.
+   * - V2
+     - C(V) and I(V) from an operating point and an .ac run at each of 156
+       points: at slow, 18 points fell back to a transient operating point
+       on a false state (49 uA in place of 0.94 uA) and 16 .ac points read
+       C 0.6 % high, with ngspice exiting 0. The model INL at slow came
+       out 103 mV.
+     - serious
+     - I(V) comes from one DC sweep, and C(V) from a deck that cannot land
+       on a false state. The bench fails on a transient operating point,
+       on a stepping failure and on a point far from its neighbours.
+     - Bench ``model`` at slow, test ``tests/test_model.py``.
+   * - V3
+     - The planned fault (the cascode-gate mirror four times stronger)
+       leaves 0.55 V across the ramp cascode at 1.5 V at slow, and even a
+       cascode in triode moves the current by 80 ppm, because the 20/20
+       source unit holds it flat. The transistor INL stays at 1.33 to
+       1.47 mV, so the fault could not be caught.
+     - serious
+     - The fault is a slip that acts through the capacitance on vramp,
+       where the ramp's INL comes from (the comparator pair's gate
+       capacitance falls 1.2 % between 0.9 and 1.3 V).
+     - Fault ``fault_circuit_model``, caught by row ``model_inl``.
+   * - V4
+     - The plan expected the ramp current noise to be a few uV. It is 128
+       uV at 7 us and 214 uV at 13 us, as large as the comparator's 210
+       uV. The total is about 0.054 LSB at mid-scale and 0.065 LSB at
+       the top.
+     - minor
+     - Expected sizes corrected. The row's 0.2 LSB is not at risk.
+     - Stretch row ``noise``, bench ``model``.
+   * - V5
+     - The comparator's .noise was to run with inp at the common mode plus
+       the offset from comp_delay. The first stage's gain there is 12.7,
+       and 1 mV off the trip moves the noise by 15 %. Taken literally the
+       point sits twice the offset from the trip.
+     - minor
+     - The noise deck finds its own trip with a 10 uV sweep and refers the
+       first-stage noise by that stage's gain at the point.
+     - Bench ``model``.
+   * - V6
+     - The gate line carries no DC current, so a noiseless stand-in for
+       each rhigh cannot take its value from the operating point.
+     - minor
+     - The quiet run takes each resistance from its own measurement at the
+       corner, or removes only the noise.
+     - Bench ``model``.
+   * - V7
+     - The code rule took the trip from comp_delay, whose inputs are ideal,
+       and so left out the track-and-hold's own pedestal (-1.16 mV at
+       0.3 V to -0.19 mV at 1.5 V at typical), about 0.3 code at the
+       bottom.
+     - minor
+     - The model takes the hold pedestal from a deck of th with the
+       comparator as load. The kick onto the hold during the decision
+       (U3) is still left out of the model's codes, which the datasheet
+       says.
+     - Bench ``model`` (its codes beside those of ``convert``).
+   * - V8
+     - With comp unknown until 3 ns after the first charge edge, the RTL
+       reset test counted no unknown output, because an unknown
+       ``first_low`` is taken as false in an ``if``, while the gate
+       netlist under the same stimulus counted 1917.
+     - minor
+     - The reset test also runs on the synthesised gate netlist with the
+       kit's cell models, and keeps comp unknown through sample and reset
+       up to just before the charge edge, where the search must not look.
+     - Row ``logic_reset`` (RTL and gate netlist).
+   * - V9
+     - The flow plan set false paths into the synchronisers' first flops by
+       name. rst_n drives both reset flops and synthesis names flops
+       anonymously, so one arc was missed. The platform's fill list holds
+       decap cells, and the post-CTS step needed more than the plan named.
+     - minor
+     - False paths from the ports comp and rst_n, fill without decap
+       cells, and the post-CTS script as the flow's notes give it.
+     - Rows ``flow_setup``, ``flow_hold`` and ``flow_route``.
+   * - V10
+     - model_agreement at 0.25 LSB barely tells a model from a straight line:
+       the equations gave 0.06 to 0.08 LSB, and a line with no bow scores
+       0.28 to 0.33 LSB, so a model with a quarter of the real bow would
+       pass.
+     - note
+     - A project row ``model_agreement_close`` holds the same figure to
+       0.15 LSB at every corner beside the locked row.
+     - Rows ``model_agreement`` and ``model_agreement_close``.
+   * - V11
+     - The per-point runs took 21 to 69 CPU seconds a corner, not a few.
+       ORFS takes every core unless told. The platform's slow and fast
+       Liberty files are its own copies (revision 0.1.3) of the kit's
+       (0.1.4).
+     - minor
+     - The model bench avoids per-point runs, and the flow runs on two
+       cores with the stock platform's Liberty files.
+     - CI run time, bench ``flow``.

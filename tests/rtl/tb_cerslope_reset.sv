@@ -52,8 +52,10 @@ module tb_cerslope_reset;
     repeat (count) @(posedge clk);
   endtask
 
-  // Reset with the comparator unknown, released between edges. After the
-  // release the comparator is high until the middle of each charge phase.
+  // Reset with the comparator unknown, released between edges. The
+  // comparator stays unknown through sample and reset and turns known 5 ns
+  // before the charge edge, the first one whose sample the search may use.
+  // It is then high until the middle of the charge phase.
   task automatic reset_and_run(input realtime offset, input int held_edges);
     #offset rst_n = 1'b0;
     comp = 1'bx;
@@ -61,13 +63,14 @@ module tb_cerslope_reset;
     #1ns check("just after reset asserts");
     edges(held_edges);
     #(PERIOD / 3) rst_n = 1'b1;
-    comp = 1'b1;
     check("at release");
 
     // first frame after the release and the valid pulse that ends it
-    edges(3 + 150);
+    edges(6);
+    #(PERIOD - 5ns) comp = 1'b1;
+    edges(1 + 150);
     comp = 1'b0;
-    edges(FRAME - 150);
+    edges(FRAME - 154);
     comp = 1'b1;
     edges(3);
   endtask
