@@ -5,7 +5,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test pytest signoff pending corners crossings clean
+.PHONY: all typ test pytest signoff pending corners crossings datasheet clean
 
 all: typ
 
@@ -41,6 +41,21 @@ test: pytest logic-bench layout-rules signoff
 # sweeps outside CI, written up in doc/corners.rst and doc/crossings.rst
 corners crossings: build/venv/.done build/cosim/cerslope_cosim.so build/layout/ramp.gds
 	$(PYTHON) -m cerslope.sweep $@
+
+# datasheet runs: the model bench and the converter at each corner, the
+# full code sweep at typical, then the document and its plots
+DATASHEET_CORNERS := typical slow fast
+
+datasheet: build/venv/.done build/cosim/cerslope_cosim.so build/layout/ramp.gds
+	rm -rf build/datasheet && mkdir -p build/datasheet
+	@pids=""; for corner in $(DATASHEET_CORNERS); do for bench in model convert; do \
+	  signoff sim signoff/cerslope.toml $$bench --corner $$corner --out build/datasheet/$${bench}_$$corner \
+	    > build/datasheet/$${bench}_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	grep -h "^row " build/datasheet/*.log; \
+	[ $$status -eq 0 ] || { echo "datasheet: a run failed, see build/datasheet/*.log"; exit 1; }
+	$(MAKE) --no-print-directory inl-full CORNER=typical
+	$(PYTHON) -m cerslope.datasheet
 
 clean:
 	rm -rf build

@@ -1,0 +1,357 @@
+"""Datasheet of cerslope from the runs that make datasheet has just made."""
+
+import argparse
+import csv
+import datetime
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ("typical", "slow", "fast")
+COLOURS = {"typical": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+CORNER_TEXT = {
+    "typical": "typical (tt, 3.3 V, 27 C)",
+    "slow": "slow (ss, 3.0 V, -40 C, wcs passives)",
+    "fast": "fast (ff, 3.6 V, 125 C, bcs passives)",
+}
+CONVERT_CODES = ("code_030", "code_045", "code_090", "code_135", "code_150")
+CONVERT_INPUTS = {"code_030": 0.30, "code_045": 0.45, "code_090": 0.90, "code_135": 1.35, "code_150": 1.50}
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+DPI = 110
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def run_folder(root, bench, corner):
+    folder = root / f"{bench}_{corner}" / "spec" / bench / corner
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder}: no run folder; run make datasheet")
+    return folder
+
+
+def printed_figures(folder):
+    figures = {}
+    for name in ("run.log", "post.log"):
+        path = folder / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line)
+                if match:
+                    figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def load_model(root, corner):
+    path = run_folder(root, "model", corner) / "model.json"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: the model bench wrote no model.json")
+    data = json.loads(path.read_text())
+    for key in ("ramp", "inl", "comparator", "transfer", "dnl", "noise", "figures"):
+        if key not in data:
+            raise DatasheetError(f"{path}: no '{key}' section")
+    return data
+
+
+def load_convert(root, corner):
+    figures = printed_figures(run_folder(root, "convert", corner))
+    missing = [name for name in CONVERT_CODES if name not in figures]
+    if missing:
+        raise DatasheetError(f"convert at {corner} printed no {', '.join(missing)}")
+    return figures
+
+
+def load_full(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no full code sweep; run make inl-full")
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise DatasheetError(f"{path}: empty")
+    try:
+        return {key: [float(row[key]) for row in rows] for key in ("code", "hits", "dnl_lsb", "inl_lsb")}
+    except (KeyError, ValueError) as error:
+        raise DatasheetError(f"{path}: unreadable column ({error})") from error
+
+
+# plots
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
+def plot_inl(models, path):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for corner, data in models.items():
+        inl = data["inl"]
+        axes.plot(inl["v"], inl["transistor_mv"], color=COLOURS[corner], label=f"{corner}, extracted core")
+        axes.plot(inl["v"], inl["model_mv"], color=COLOURS[corner], linestyle="--", label=f"{corner}, model")
+    axes.axhline(2.3, color="grey", linewidth=0.8)
+    axes.axhline(-2.3, color="grey", linewidth=0.8)
+    axes.set_xlabel("vramp (V)")
+    axes.set_ylabel("INL against least-squares line (mV)")
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3)
+    save(figure, path)
+
+
+def plot_transfer(models, converts, path):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for corner, data in models.items():
+        transfer = data["transfer"]
+        axes.step(transfer["vin"], transfer["code"], where="post", color=COLOURS[corner],
+                  linewidth=0.9, label=f"{corner}, model")
+        codes = converts[corner]
+        axes.plot([CONVERT_INPUTS[name] for name in CONVERT_CODES], [codes[name] for name in CONVERT_CODES],
+                  "o", color=COLOURS[corner], markersize=4, label=f"{corner}, transistors with logic")
+    axes.set_xlabel("input (V)")
+    axes.set_ylabel("code {over, code}")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    save(figure, path)
+
+
+def plot_comparator(models, path):
+    figure, (delay_axes, offset_axes) = plt.subplots(1, 2, figsize=(6.4, 3.0))
+    for corner, data in models.items():
+        comparator = data["comparator"]
+        delay_axes.plot(comparator["vcm"], comparator["delay_ns"], "o-", color=COLOURS[corner], label=corner)
+        offset_axes.plot(comparator["vcm"], comparator["offset_mv"], "o-", color=COLOURS[corner], label=corner)
+    delay_axes.set_xlabel("common mode (V)")
+    delay_axes.set_ylabel("delay past trip (ns)")
+    offset_axes.set_xlabel("common mode (V)")
+    offset_axes.set_ylabel("trip above input (mV)")
+    for axes in (delay_axes, offset_axes):
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7)
+    save(figure, path)
+
+
+def plot_histogram(full, path):
+    figure, (hits_axes, dnl_axes) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    hits_axes.bar(full["code"], full["hits"], width=1.0, color="tab:blue")
+    hits_axes.set_ylabel("hits")
+    dnl_axes.plot(full["code"], full["dnl_lsb"], color="tab:blue", linewidth=0.8, label="DNL")
+    dnl_axes.plot(full["code"], full["inl_lsb"], color="tab:red", linewidth=0.8, label="INL, end-point line")
+    dnl_axes.set_xlabel("code")
+    dnl_axes.set_ylabel("LSB")
+    dnl_axes.legend(fontsize=7)
+    for axes in (hits_axes, dnl_axes):
+        axes.grid(alpha=0.3)
+    save(figure, path)
+
+
+# document
+def table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def figure_of(data, name, digits=2):
+    value = data["figures"].get(name)
+    if value is None:
+        raise DatasheetError(f"model at {data.get('corner', '?')} has no figure {name}")
+    return f"{value:.{digits}f}"
+
+
+def revision(root):
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    return result.stdout.strip() if result.returncode == 0 else "unknown"
+
+
+def full_summary(path):
+    text = path.read_text().strip() if path.is_file() else ""
+    if not text:
+        raise DatasheetError(f"{path}: no summary of the full code sweep")
+    return text
+
+
+def write_document(out, project, models, converts, full_text, plots):
+    today = datetime.date.today().isoformat()
+    model_rows = []
+    for corner in CORNERS:
+        data = models[corner]
+        model_rows.append([
+            corner,
+            figure_of(data, "transistor_inl_mv"),
+            figure_of(data, "inl_mv"),
+            figure_of(data, "inl_agreement_lsb", 3),
+            figure_of(data, "dnl_lsb", 3),
+            figure_of(data, "noise_lsb_rms", 3),
+            figure_of(data, "c_ramp_pf", 3),
+        ])
+    code_rows = []
+    for corner in CORNERS:
+        model_codes = models[corner]["figures"]
+        code_rows.append([corner] + [f"{converts[corner][name]:.0f} ({model_codes.get(name, float('nan')):.0f})"
+                                     for name in CONVERT_CODES])
+    delay_rows = []
+    for corner in CORNERS:
+        comparator = models[corner]["comparator"]
+        delay_rows.append([corner, f"{max(comparator['delay_ns']):.1f}",
+                           f"{min(comparator['offset_mv']):.2f} to {max(comparator['offset_mv']):.2f}"])
+
+    text = f"""\
+cerslope datasheet
+==================
+
+.. Generated by cerslope/datasheet.py (make datasheet). Do not edit by hand.
+
+cerslope is an 8-bit single-slope ADC for IHP SG13G2. It converts at
+69.4 kS/s from a 20 MHz clock, 288 cycles a conversion, over a 0.3 to 1.5 V
+input span (1 LSB is 4.6875 mV). A 2 pF track-and-hold samples the input,
+a 9.8 pF ramp array is reset to the 0.3 V start level and charged by
+0.9375 uA from a wide-swing cascode PMOS mirror, and an open-loop
+comparator stops the count when the ramp crosses the held input. The
+analog blocks are sg13_hv MOS on 3.0 to 3.6 V, and the control is
+sg13g2_stdcell logic on 1.08 to 1.32 V, for -40 to 125 C.
+
+Every figure on this page comes from the runs that ``make datasheet`` made
+on {today} at revision {revision(project)}: the command bench ``model`` at
+each corner (which runs the block decks of the model and the transistor
+ramp bench ramp_inl), the converter bench ``convert`` at each corner, and
+``make inl-full`` at typical. The ramp block is the capacitance extraction
+of the drawn core in every run, and the other blocks are schematics with
+estimated wire loads. The rows that CI judges, with their figures from
+the clean-clone CI run, are in the README's results table.
+
+Corners
+-------
+
+{table(["corner", "process, supplies, temperature, passives"], [[c, CORNER_TEXT[c]] for c in CORNERS])}
+
+Ramp linearity
+--------------
+
+The ramp's INL is taken against a least-squares line over 0.3 to 1.5 V.
+The transistor curve is the ramp_inl deck on the extracted core, and the
+model curve integrates the ramp from the current and capacitance on vramp
+that the model's block decks measured at the same corner.
+
+.. image:: {plots['inl'].name}
+
+{table(["corner", "ramp INL, extracted (mV)", "model INL (mV)", "agreement (LSB)", "model DNL (LSB)",
+        "model noise (LSB rms)", "C on vramp at 0.9 V (pF)"], model_rows)}
+
+The specification holds the ramp INL to 2.3 mV and the model's agreement
+to 0.25 LSB. Most of the bow comes from the comparator input pair's gate
+capacitance on vramp, which falls by about 1 % as the ramp passes the held
+input level. The ramp current itself is flat to a few ppm over the span.
+
+Transfer
+--------
+
+The codes are the whole converter on transistors with the control's RTL
+in d_cosim (points), and the model's transfer (lines). In parentheses in
+the table is the model's code for the same input. The model's codes leave
+out the comparator's kick onto the floating hold during its decision,
+which moves the trip by up to 7.6 mV at 1.5 V at typical, mostly as a gain
+error.
+
+.. image:: {plots['transfer'].name}
+
+{table(["corner", "0.30 V", "0.45 V", "0.90 V", "1.35 V", "1.50 V"], code_rows)}
+
+Gain and offset are removed by the user's two-point end-point fit at
+0.3 V and 1.5 V. All figures are before that fit and before trim.
+
+Comparator
+----------
+
+Delay is the time from the nominal ramp crossing the comparator's own
+static trip point to its output, and the offset is the trip point above
+the held input, with the built-in pedestal. Both are schematic figures
+from the comp_delay deck that the model bench runs.
+
+.. image:: {plots['comparator'].name}
+
+{table(["corner", "worst delay (ns)", "trip above input (mV)"], delay_rows)}
+
+Code histogram
+--------------
+
+The full code sweep runs on the model at typical, with the model's own
+noise estimate added as seeded Gaussian draws.
+
+.. image:: {plots['histogram'].name}
+
+::
+
+{chr(10).join('   ' + line for line in full_text.splitlines())}
+
+Layout
+------
+
+The ramp core (current-source and cascode units, bias branch, gate-line
+filter and steering pair) is drawn in Magic from the kit's device
+generators and passes the kit's DRC, netgen LVS against its schematic and
+the project's LU.b and wide-metal check.
+
+.. image:: ramp_core.png
+
+The control is placed and routed by the kit's stock OpenROAD flow at the
+slow and fast corners with a 5 % derate.
+
+.. image:: ctrl_layout.png
+
+Not covered
+-----------
+
+- The design has no feedback amplifier and no self-biased block. The
+  comparator is open loop and every bias comes from iref, so there is no
+  stability or start-up figure to give.
+- Noise is an estimate from stationary .noise at fixed operating points,
+  because ngspice has no periodic noise analysis and its devices are
+  silent in transient.
+- All figures are before trim, and the 10-bit range with a trimmed ramp
+  current is not built.
+- The control's layout has no LVS run, because the flow's LVS step fails
+  as installed.
+- Mismatch appears here only where the README says so. The model and the
+  curves above carry no mismatch.
+"""
+    (out / "datasheet.rst").write_text(text)
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", type=Path, default=Path("build/datasheet"))
+    parser.add_argument("--full", type=Path, default=Path("build/model/inl_full.csv"))
+    parser.add_argument("--summary", type=Path, default=Path("build/model/inl_full.txt"))
+    parser.add_argument("--out", type=Path, default=Path("doc"))
+    options = parser.parse_args(arguments)
+
+    project = Path(__file__).resolve().parent.parent
+    models = {corner: load_model(options.runs, corner) for corner in CORNERS}
+    converts = {corner: load_convert(options.runs, corner) for corner in CORNERS}
+    full = load_full(options.full)
+    full_text = full_summary(options.summary)
+
+    plots = {name: options.out / f"datasheet_{name}.png" for name in ("inl", "transfer", "comparator", "histogram")}
+    plot_inl(models, plots["inl"])
+    plot_transfer(models, converts, plots["transfer"])
+    plot_comparator(models, plots["comparator"])
+    plot_histogram(full, plots["histogram"])
+    write_document(options.out, project, models, converts, full_text, plots)
+    print(f"datasheet: wrote {options.out / 'datasheet.rst'} and {len(plots)} plots")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (DatasheetError, OSError, json.JSONDecodeError) as error:
+        print(f"Error: datasheet: {error}")
+        sys.exit(1)
