@@ -115,7 +115,18 @@ in 16 mismatch samples at every corner and judges both ends.
 
 After reset the outputs are sample 0, reset 1, charge 0, code 0, over 0 and
 valid 0, and the first frame starts at the third clock edge after the
-release.
+release. Both synchronisers (reset release and comparator) are the same
+two-flop module, `rtl/cerslope_sync.sv`.
+
+The control has a self-checking RTL testbench (`tests/rtl/tb_cerslope_ctrl.sv`)
+and a reset test (`tests/rtl/tb_cerslope_reset.sv`) in Icarus. The reset test
+starts with every flop unknown, asserts and releases rst_n twice (once
+from power-up and once in the middle of a charge phase) with the
+comparator unknown through sample and reset, and counts every output bit
+that is unknown at or between the clock edges through the next full frame.
+It runs on the RTL and on the synthesised gate netlist with the kit's cell
+models, because an unknown comparator sample that reaches an RTL
+if-condition reads as false and stays hidden there.
 
 ## Blocks
 
@@ -128,7 +139,7 @@ release.
 | level_up | `circuits/level_up.sp` | 1.2 V to 3.3 V, both output polarities |
 | level_down | `circuits/level_down.sp` | 3.3 V to 1.2 V |
 | cerslope | `circuits/cerslope.sp` | analog top with estimated wire loads outside the drawn ramp core, included by the converter benches |
-| cerslope_ctrl | `rtl/cerslope_ctrl.sv` | conversion control |
+| cerslope_ctrl | `rtl/cerslope_ctrl.sv`, `rtl/cerslope_sync.sv` | conversion control and its two-flop synchroniser |
 
 The bench supplies iref as a 0.9375 uA sink with 1 GOhm and 0.5 pF across
 it, vstart as 0.3 V behind 100 Ohm, and the clock. Design failures met so
