@@ -11,6 +11,7 @@ all: typ
 
 include rtl/rules.mk
 include layout/core.mk
+include flow/flow.mk
 
 build/venv/.done: requirements.txt
 	rm -rf build/venv
