@@ -16,5 +16,5 @@ set_timing_derate -late 1.05
 # outputs, read on the same clock
 set_output_delay [expr {0.1 * $clk_period}] -clock clk [all_outputs]
 
-# comp and rst_n are asynchronous to clk and pass the on-die synchronisers, so no path from them is timed
+# comp and rst_n are asynchronous and pass the on-die synchronisers, so no path from them is timed
 set_false_path -from [get_ports {comp rst_n}]
