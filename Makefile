@@ -12,6 +12,7 @@ all: typ
 include rtl/rules.mk
 include layout/core.mk
 include flow/flow.mk
+include model.mk
 
 build/venv/.done: requirements.txt
 	rm -rf build/venv

@@ -68,8 +68,8 @@ def crossing(time, volts, level, rising=True, after=None):
     raise MeasureError(f"the waveform does not {direction} {level:g} V")
 
 
-def ramp_fit(time, volts, low=SPAN_LOW, high=SPAN_HIGH, points=4001):
-    """Least-squares line through a rising ramp between two levels, and its worst deviation.
+def ramp_residual(time, volts, low=SPAN_LOW, high=SPAN_HIGH, points=4001):
+    """Least-squares line through a rising ramp between two levels, and the ramp's residual from it.
 
     The ramp is resampled evenly in time first, because the simulator's own steps crowd
     round the clock edges and would weight those stretches more.
@@ -82,8 +82,15 @@ def ramp_fit(time, volts, low=SPAN_LOW, high=SPAN_HIGH, points=4001):
     if slope <= 0:
         raise MeasureError("the ramp does not rise over the window")
     residual = ramp - (offset + slope * (grid - start))
-    return {"slope": slope, "offset": offset, "inl": float(np.max(np.abs(residual))),
-            "start": start, "stop": stop}
+    return {"slope": slope, "offset": offset, "start": start, "stop": stop,
+            "time": grid, "volts": ramp, "residual": residual}
+
+
+def ramp_fit(time, volts, low=SPAN_LOW, high=SPAN_HIGH, points=4001):
+    """Least-squares line through a rising ramp between two levels, and its worst deviation."""
+    fit = ramp_residual(time, volts, low, high, points)
+    return {"slope": fit["slope"], "offset": fit["offset"], "inl": float(np.max(np.abs(fit["residual"]))),
+            "start": fit["start"], "stop": fit["stop"]}
 
 
 def slope_change_pct(slope_low_supply, slope_high_supply):
