@@ -23,6 +23,17 @@ CORNER_TEXT = {
 }
 CONVERT_CODES = ("code_030", "code_045", "code_090", "code_135", "code_150")
 CONVERT_INPUTS = {"code_030": 0.30, "code_045": 0.45, "code_090": 0.90, "code_135": 1.35, "code_150": 1.50}
+PINS = [
+    ["vin", "3.3 V", "input, 0.3 to 1.5 V, from up to 1 kOhm"],
+    ["iref", "3.3 V", "reference current, 0.9375 uA drawn from the pin to ground"],
+    ["vstart", "3.3 V", "ramp start level, 0.3 V"],
+    ["vdda, vss", "3.3 V", "analog supply, 3.0 to 3.6 V, and ground"],
+    ["vddd", "1.2 V", "control supply, 1.08 to 1.32 V"],
+    ["clk", "1.2 V", "conversion clock, 20 MHz"],
+    ["rst_n", "1.2 V", "asynchronous reset, active low"],
+    ["code[7:0], over", "1.2 V", "nine-bit result, 0 to 281, or 511 with no crossing"],
+    ["valid", "1.2 V", "one-cycle pulse when the result updates"],
+]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 DPI = 110
 
@@ -154,8 +165,8 @@ def plot_histogram(full, path):
 def table(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     lines.append(rule)
     return "\n".join(lines)
 
@@ -228,6 +239,11 @@ of the drawn core in every run, and the other blocks are schematics with
 estimated wire loads. The rows that CI judges, with their figures from
 the clean-clone CI run, are in the README's results table.
 
+Pins
+----
+
+{table(["pin", "domain", "meaning"], PINS)}
+
 Corners
 -------
 
@@ -247,9 +263,10 @@ that the model's block decks measured at the same corner.
         "model noise (LSB rms)", "C on vramp at 0.9 V (pF)"], model_rows)}
 
 The specification holds the ramp INL to 2.3 mV and the model's agreement
-to 0.25 LSB. Most of the bow comes from the comparator input pair's gate
-capacitance on vramp, which falls by about 1 % as the ramp passes the held
-input level. The ramp current itself is flat to a few ppm over the span.
+to 0.25 LSB. Most of the bow comes from the capacitance on vramp, which
+falls by about 1 % between 0.9 and 1.3 V as the comparator's ramp-side
+input device leaves triode. The ramp current itself is flat to about
+10 ppm over the span.
 
 Transfer
 --------
@@ -274,7 +291,9 @@ Comparator
 Delay is the time from the nominal ramp crossing the comparator's own
 static trip point to its output, and the offset is the trip point above
 the held input, with the built-in pedestal. Both are schematic figures
-from the comp_delay deck that the model bench runs.
+from the comp_delay deck that the model bench runs at each corner's own
+temperature. The comp_delay row of CI also runs every corner at -40 and
+125 C, where the delay is longer (24.7 ns at slow and 125 C).
 
 .. image:: {plots['comparator'].name}
 
@@ -297,8 +316,8 @@ Layout
 
 The ramp core (current-source and cascode units, bias branch, gate-line
 filter and steering pair) is drawn in Magic from the kit's device
-generators and passes the kit's DRC, netgen LVS against its schematic and
-the project's LU.b and wide-metal check.
+generators. In CI it passes the kit's DRC, netgen LVS against its
+schematic and the project's LU.b and wide-metal check.
 
 .. image:: ramp_core.png
 
