@@ -13,4 +13,4 @@ $(FLOW_GDS): $(FLOW_INPUTS) build/venv/.done
 
 # the picture in the documentation, rebuilt on request
 flow-png: $(FLOW_GDS) build/venv/.done
-	$(PYTHON) scripts/flow_png.py $(FLOW_GDS) doc/ctrl_layout.png
+	$(PYTHON) scripts/gds_png.py control $(FLOW_GDS) doc/ctrl_layout.png

@@ -22,4 +22,4 @@ build/layout/ramp.gds: layout/ramp.tcl layout/ramp_layers.py build/venv/.done
 
 # the picture in the documentation, rebuilt on request
 core-png: build/layout/ramp.gds
-	$(PYTHON) layout/ramp_png.py build/layout/ramp.gds doc/ramp_core.png
+	$(PYTHON) scripts/gds_png.py ramp build/layout/ramp.gds doc/ramp_core.png --width 1600
