@@ -51,10 +51,11 @@ xwire_over over 0 cparasitic c=5f
 xwire_valid valid 0 cparasitic c=5f
 
 * KLU is selected because Sparse 1.3 spent about 160 s of the frame factoring.
-* reltol is raised from 1e-4 to 3e-4, which saves a third of the Newton
-* iterations and reads about 1 % more power. At 5e-4 and above the run stops
-* on a timestep too small at a clock edge (clk or clk_in, 6 to 11 us).
-.option method=gear klu reltol=3e-4
+* reltol is 3e-4 against the header's 1e-4, and the trapezoidal rule replaces
+* gear: with gear at 3e-4 the netlist of the shared synchroniser stopped on a
+* timestep too small on clk_in at 2.3 us. Trapezoidal at 3e-4 reads within
+* 0.3 % of gear at 2e-4 in 13 CPU minutes against 20.
+.option method=trap klu reltol=3e-4
 
 .control
 set num_threads=1

@@ -49,3 +49,29 @@ within the 20 minute budget but not below 15 minutes. With ``reltol=5e-4`` the
 full frame stopped on a timestep too small on ``clk_in`` at 9.9 us.
 
 All figures here are from standalone runs of the power_logic deck at typical, built as the power command builds it (sign-off header, the kit's cell netlists and the synthesised gate netlist), so they come from the schematic of the gate netlist with no extracted wiring.
+
+Stop after the shared synchroniser
+----------------------------------
+
+Once both synchronisers became one module, synthesis gave a slightly
+different netlist (122 cells, another mix of inverters, muxes and nand
+gates), and the CI run of the power command stopped with a timestep too
+small on ``clk_in`` at 2.33 us, with ``method=gear klu reltol=3e-4``. The
+same gate netlist ran a full frame with each of the settings below
+(standalone runs of the deck that CI wrote, one at a time a core, with
+three others on the machine). All three return code 128.
+
+===============================  ===========  ==========
+Setting (KLU in every row)       CPU seconds  Power (uW)
+===============================  ===========  ==========
+gear, reltol 2e-4                1206         22.75
+gear, reltol 2.5e-4              1085         22.94
+trapezoidal, reltol 3e-4         774          22.81
+===============================  ===========  ==========
+
+The deck now sets ``method=trap klu reltol=3e-4``, which reads within 0.3 %
+of gear at 2e-4 and is the fastest of the three. A fourth run, gear at 3e-4
+with ``trtol=3``, was stopped before it finished. The stop shows that these
+settings sit close to the edge of what the clock edges allow, so a change of
+the gate netlist can stop the deck again. It then fails loudly, because the
+deck checks that the transient reached the end of the frame.
