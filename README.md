@@ -37,21 +37,28 @@ Two commands do all set-up on a fresh machine of the project's kind:
 | command | what it does |
 |---|---|
 | `make typ` | builds the Python environment and the co-simulation library, runs the whole converter on transistors with the RTL at typical, and prints the codes for 0.45, 0.9 and 1.35 V |
-| `make test` | draws the ramp core, runs the measurement and layout-rule tests, the RTL testbench, the project's own LU.b and wide-metal check on the core, and `signoff run` on every configuration in `signoff/`, and prints the pending list |
+| `make test` | draws the ramp core, runs the measurement, model and layout-rule tests, the RTL testbench and reset test, the project's own LU.b and wide-metal check on the core, and `signoff run` on every configuration in `signoff/` (which also runs the model bench and the control's OpenROAD flow), and prints the pending list |
 
-`.ci/run` installs what is missing and calls `make test`. Three targets
-run outside CI and write their results into `doc/`:
+`.ci/run` installs what is missing and calls `make test`. These targets
+run outside CI:
 
 | command | what it does |
 |---|---|
+| `make model` | the model bench at `CORNER` (default typical), printing the model's ramp INL beside the transistor ramp's and their agreement |
+| `make inl-full` | the model bench at `CORNER`, then the full code sweep on the model (256 steps a LSB, 64 seeded noise draws a step) into `build/model/inl_full.csv` and `inl_full.txt` |
+| `make datasheet` | the model bench and the converter at each corner and the full code sweep at typical, into `doc/datasheet.rst` and its plots |
+| `make flow` | the control through the stock OpenROAD flow, with its slack and route figures |
+| `make flow-png` | the picture of the routed control, `doc/ctrl_layout.png` |
 | `make core` | draws the ramp core, checks it (own rules, DRC, LVS, extraction) and runs both ramp benches on the extracted core |
 | `make corners` | every simulated bench at each corner, and comp_delay and span in 16 fixed-seed samples at each corner, into `doc/corners.rst` |
 | `make crossings` | the shortest bench of each block at the crossings of the specification's ranges (configuration `crossings/cerslope_crossings.toml`), into `doc/crossings.rst` |
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and
-`vlnggen`, Verilator, Icarus Verilog, Yosys with `read_slang`, Magic,
-Netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
-`venv`, and `signoff`.
+`vlnggen`, Verilator, Icarus Verilog, Yosys with `read_slang`, OpenROAD
+with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen, KLayout, the
+IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with `venv`, and `signoff`.
+The Python packages (numpy, scipy, matplotlib, pytest, klayout) come from
+PyPI into `build/venv`.
 `signoff` is the project's sign-off command. It runs every bench at the
 specification's corners and judges each figure against the locked limits
 in `signoff/cerslope.limits.toml`. Its last line is the verdict, and only
@@ -146,6 +153,38 @@ it, vstart as 0.3 V behind 100 Ohm, and the clock. Design failures met so
 far, with cause and fix, are in `doc/notes/`, and the review findings are
 in `doc/design_review.rst`.
 
+## Model
+
+The Python model (`cerslope/model.py`) rebuilds a conversion from block
+simulations made at the same corner. The command bench `model`
+(`cerslope/model_bench.py`) runs these decks through signoff, so the ramp
+it reads is the extracted core:
+
+| deck | what it gives the model |
+|---|---|
+| ramp_iv | ramp current against vramp, from one DC sweep of a source forcing vramp |
+| ramp_cv | capacitance on vramp, from a slow rise and fall of that source (half the difference of the two currents over dV/dt) |
+| ramp_inl | the transistor ramp, the same deck as the ramp_inl row, and its start level |
+| comp_delay | comparator delay and trip point against common mode, the same deck as the comp_delay row |
+| pedestal | the track-and-hold's own pedestal at five inputs, with real sample edges and the comparator as load |
+| level_down | the shifter's delay |
+| noise | .noise of the comparator at its own trip (found by a 10 uV sweep) and of the ramp current at mid-scale, once with the gate-line filter's rhigh as drawn and once with each replaced by a noiseless resistor of its measured value |
+
+The model integrates dV/dt = I(V) / C(V) from the start level, takes the
+INL against a least-squares line over 0.3 to 1.5 V with the same fit as
+the transistor bench, and reports the largest difference of the two INL
+curves (`inl_agreement_lsb`). The comparator falls when the ramp reaches
+the held input plus the pedestal and its trip point, after its delay, and
+a fall between charge edges k - 1 and k reads k, as in the control. A
+sweep of the input in steps of 1/64 LSB gives the code widths and the
+DNL. The noise adds kT/C of the hold and of the array, the comparator's
+input-referred noise and the ramp current's noise integrated over the
+charge time, at each input. ngspice has no periodic noise analysis, so
+the noise figure is an estimate from stationary .noise at fixed operating
+points. The bench fails if removing the rhigh noise leaves the weighted
+ramp noise unchanged, on any operating point that fell back to a
+transient one, and on any missing or garbled output.
+
 ## Layout
 
 The ramp core is drawn by `layout/ramp.tcl`, a Magic script that places
@@ -168,15 +207,28 @@ benches on the extracted core. `make core-png` redraws the picture. The
 ramp cell of `signoff/cerslope.toml` has its layout key, so every bench
 that uses the ramp simulates the extracted core.
 
+The control is placed and routed by the stock OpenROAD flow of
+`$FLOW_HOME` for ihp-sg13g2 (`flow/config.mk`, `scripts/flow.sh`), at
+50 ns with the slow and fast corners and a 5 % derate in
+`flow/constraint.sdc`. comp and rst_n are asynchronous and are not timed.
+After routing, OpenSTA reads the final database with the flow's
+extracted parasitics, one corner at a time, and the bench prints the worst
+setup and hold slack and the detailed router's violation count. The
+flow's own LVS step fails as installed, so the control's layout has no
+LVS run.
+
+![routed control](doc/ctrl_layout.png)
+
 ## Results
 
-The figures below come from `make corners` and `make crossings` run on
-2026-12-25 at this revision, and the CI run of `make test` in a clean
-clone gave the same figures for every row it judges. Every block is
+The figures below come from the CI run of `make test` in a clean clone
+(`signoff run signoff/cerslope.toml`) at this revision, and agree with the
+runs of `make corners` for every row that both judge. Every block is
 simulated from its schematic netlist with estimated wire loads, except the
 ramp block, which is the capacitance extraction of the drawn core in every
 bench. "Transistors with logic" means the whole converter on transistors
-with the control's RTL in d_cosim. The model rows have no model yet.
+with the control's RTL in d_cosim. "Model" means the Python model fed by
+the model bench's block simulations at the same corner.
 
 | row | limit | typical | slow | fast | source | status |
 |---|---|---|---|---|---|---|
@@ -184,18 +236,20 @@ with the control's RTL in d_cosim. The model rows have no model yet.
 | ramp_supply, slope change (%) | at most 1 | 0.33 | 0.33 | 0.15 | extracted ramp core | met |
 | ripple_code (LSB) | at most 1 | 1 | 0 | | transistors with logic | met |
 | code_mid, 0.9 V | 102 to 154 | 129 | 141 | 116 | transistors with logic | met |
-| power (uW) | at most 360 | 128.8 | | | transistors, gate netlist for the control | met |
+| power (uW) | at most 360 | 128.6 | | | transistors, gate netlist for the control | met |
 | typ_code_045 | 26 to 38 | 34 | | | transistors with logic | met |
 | typ_code_090 | 122 to 134 | 129 | | | transistors with logic | met |
 | typ_code_135 | 218 to 230 | 223 | | | transistors with logic | met |
 | comp_delay (ns), worst of 5 points at -40 and 125 C | at most 40 | 23.0 | 24.7 | 22.2 | schematic | met |
 | comp_delay_mismatch (ns), 16 samples | at most 40 | 19.7 | | | schematic | met |
-| model_agreement (LSB) | at most 0.25 | | | | model | not built |
-| dnl (LSB), stretch | at most 0.5 | | | | model | not built |
-| noise (LSB rms), stretch | at most 0.2 | | | | model | not built |
+| model_agreement (LSB) | at most 0.25 | 0.096 | 0.066 | 0.083 | model against the extracted ramp core | met |
+| dnl (LSB), stretch | at most 0.5 | 0.010 | 0.010 | 0.012 | model | met |
+| noise (LSB rms), stretch | at most 0.2 | 0.064 | 0.059 | 0.068 | model, estimated from .noise | met |
 | logic_bench (failures) | 0 | 0 | | | RTL in Icarus | met |
-| logic_reset (outputs) | 0 | | | | Icarus | not built |
-| flow_setup, flow_hold, flow_route | slack at least 0, no violation | | | | OpenROAD flow | not built |
+| logic_reset (outputs) | 0 | 0 | | | RTL and gate netlist in Icarus | met |
+| flow_setup (ns) | at least 0 | 44.22 (worst of slow and fast) | | | OpenROAD flow, routed, 5 % derate | met |
+| flow_hold (ns) | at least 0 | 0.118 (worst of slow and fast) | | | OpenROAD flow, routed, 5 % derate | met |
+| flow_route (violations) | 0 | 0 | | | OpenROAD flow | met |
 | span_bottom (ns), 3 sigma of 16 samples | at least 5 | 33.3 | 41.5 | 32.6 | analog top, no logic | met |
 | span_bottom_high (ns), 3 sigma of 16 samples | at most 140 | 127.3 | 128.4 | 132.5 | analog top, no logic | met |
 | span_top (ns), 3 sigma of 16 samples | at least 10 | 1235 | 10.6 | 2453 | analog top, no logic | met |
@@ -203,8 +257,20 @@ with the control's RTL in d_cosim. The model rows have no model yet.
 | top_150, 1.5 V crossed | at least 1 | 1 (code 254) | 1 (code 278) | 1 (code 231) | transistors with logic | met |
 | level_up edges (ns) | at most 5 | 0.99 | 1.68 | 0.81 | schematic | met |
 | level_down edges (ns) | at most 5 | 0.48 | 0.74 | 0.41 | schematic | met |
+| model_inl (mV), and the goal on it | at most 2.3 | 1.95 | 1.55 | 0.90 | model | met |
+| model_agreement_close (LSB) | at most 0.15 | 0.096 | 0.066 | 0.083 | model against the extracted ramp core | met |
 
-The last seven rows are the project's own. The ramp core itself passes
+The last nine rows are the project's own. model_inl carries the
+specification's 2.3 mV on the model's own ramp INL, and a goal of the
+configuration bounds it too (signoff's goals read only row figures).
+model_agreement_close holds the model to 0.15 LSB, tighter than the
+specification, because a straight line with no bow already scores 0.28 to
+0.33 LSB against the transistor ramp. The four planted faults are all
+caught: the swapped sample phases by span_bottom_high, the comparator's
+ramp-side input drawn 31.2 um wide for 21.2 um by model_inl (2.97 mV at
+typical), the comparator synchroniser counted as one cycle by logic_bench
+(17 failures), and the ramp unit's gate on the iref track by the ramp
+core's LVS. The ramp core itself passes
 `signoff run signoff/ramp_core.toml` with no DRC error, an LVS match and
 its ramp_inl row at every corner, and the project's LU.b and wide-metal
 check finds no violation on it.
@@ -225,17 +291,32 @@ fast), reset settles from 1.75 V to 0.1 LSB in 72 ns (96 ns at fast), and
 the comparator draws 22.6 uA (23.4 uA at most in mismatch). The
 comparator's pedestal is 4.48 to 5.76 mV without mismatch over every
 corner and temperature. The power figure is 105.8 uW from the converter
-frame (vdda, with shifters and interface cells on vddd) and 23.0 uW from
+frame (vdda, with shifters and interface cells on vddd) and 22.8 uW from
 the control's gate netlist. The comparator draws 31 uA once it has
 decided (on the pending list against its 25 uA budget), and that is most
 of the frame's analog power.
 
+The model bench at typical gives these noise parts at mid-scale: kT/C
+of the hold 44.6 uV and of the array 20.5 uV, the comparator 209 uV and
+the ramp current 118 uV (70 uV with the gate-line filter's rhigh made
+noiseless), 0.064 LSB in all. Its codes for 0.30, 0.45, 0.9, 1.35 and 1.5
+V are 2, 33, 128, 222 and 253 at typical, each within two codes of the
+converter bench at every corner (`doc/datasheet.rst`). The model leaves
+out the comparator's kick onto the floating hold. The full code sweep on
+the model at typical (`make inl-full`) finds no missing code between 3
+and 252, DNL 0.012 LSB and INL 0.54 LSB against the end-point line.
+
 At the crossings of the specification's ranges every block's shortest
 bench meets its rows without mismatch. The thinnest are ramp_inl at ff, -40
 C and 3.6 V (2.20 mV against 2.3 mV) and span_top with ff transistors and
-wcs passives (70.9 ns), which is less than the slow corner's 3 sigma
-spread, so that crossing would likely clip the top of the span in
-mismatch. No mismatch run was made at the crossings.
+wcs passives (70.9 ns). At that last crossing the span bench in 16
+fixed-seed samples gives a top lead of 61.8 ns mean and 32.9 ns sigma (3
+sigma -36.9 ns against at least 10 ns) and a bottom fall of 94.8 ns mean
+and 19.4 ns sigma (3 sigma 152.9 ns against at most 140 ns), so at that
+crossing the mean lead lies only 1.9 sigma above zero, and a few percent
+of parts would clip the top of the span (an estimate from 16 draws).
+It lies outside the three corners that the rows hold and stays on the
+pending list.
 
 The rows not met or not built are listed with their reasons in
 `signoff/pending`, which `make test` prints.
@@ -256,10 +337,13 @@ power decks from runs of the decks that the power command writes.
 | span | two analog tops through one frame, PWL phases, no logic | 15 s (16 samples at each corner) |
 | convert | whole converter with the RTL, five conversions | 5.4 min (1.1 min a conversion) |
 | ripple | whole converter with the RTL, four conversions with supply ripple | 4.5 min |
-| power | the converter frame and the control's gate netlist side by side | 19 min (gate netlist), 1.3 min (frame) |
-| logic | RTL testbench in Icarus | under 1 s |
+| power | the converter frame and the control's gate netlist side by side | 13 min (gate netlist), 1.3 min (frame) |
+| model | the model's block decks and the transistor ramp, then the model | 19 s |
+| logic | RTL testbench, and the reset test on the RTL and the synthesised gate netlist in Icarus | a few seconds with synthesis |
+| flow | the control through the stock OpenROAD flow on two threads, then OpenSTA at each corner | 2.7 min wall (159 s to route) |
 
-The gate-level power deck runs with KLU and a relative tolerance of 3e-4,
-which brought it from 29 to 19 CPU minutes and moved its figure by 1.3 %
-(see `doc/notes/ctrl_power_deck.rst`). The whole `.ci/run` took 18.9
-minutes on 8 cores (73.6 CPU minutes) in a clean clone with an empty HOME.
+The gate-level power deck runs with KLU, the trapezoidal rule and a
+relative tolerance of 3e-4, which brought it from 29 to 13 CPU minutes
+(see `doc/notes/ctrl_power_deck.rst`). The whole `.ci/run` took 22.2
+minutes on 8 cores (83.8 CPU minutes) in a clean clone with an empty HOME,
+and both configurations ended SIGNOFF PASS.
