@@ -4,12 +4,13 @@ import argparse
 import csv
 import datetime
 import json
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import matplotlib
+
+from .sweep import figures_of
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -34,7 +35,6 @@ PINS = [
     ["code[7:0], over", "1.2 V", "nine-bit result, 0 to 281, or 511 with no crossing"],
     ["valid", "1.2 V", "one-cycle pulse when the result updates"],
 ]
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 DPI = 110
 
 
@@ -49,18 +49,6 @@ def run_folder(root, bench, corner):
     return folder
 
 
-def printed_figures(folder):
-    figures = {}
-    for name in ("run.log", "post.log"):
-        path = folder / name
-        if path.is_file():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line)
-                if match:
-                    figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
 def load_model(root, corner):
     path = run_folder(root, "model", corner) / "model.json"
     if not path.is_file():
@@ -73,7 +61,7 @@ def load_model(root, corner):
 
 
 def load_convert(root, corner):
-    figures = printed_figures(run_folder(root, "convert", corner))
+    figures = figures_of(run_folder(root, "convert", corner), CONVERT_CODES)
     missing = [name for name in CONVERT_CODES if name not in figures]
     if missing:
         raise DatasheetError(f"convert at {corner} printed no {', '.join(missing)}")
