@@ -178,6 +178,8 @@ end
 """
 
 # five held inputs, each with the comparator's input as its load, sampled with real edges
+# Charge rises one cycle after the hold instant, as in the frame, and moves the switches' middle
+# node to vstart before the measure.
 # The 0.32 V comparator sits a few mV from its trip, so the operating point needs the same
 # gmin stepping and 10 GOhm shunts as the comparator delay bench.
 HOLD_PEDESTAL = """* cerslope model: track-and-hold pedestal
@@ -189,6 +191,12 @@ XBUF1 sample_y sample_in vddd 0 sg13g2_buf_1
 XUP sample_y sample_h sample_hb vdda vddd 0 level_up
 XWSH sample_h 0 cparasitic c=5f
 XWSHB sample_hb 0 cparasitic c=5f
+VCHARGE charge_source 0 PWL(0 0 450n 0 451n {vddd})
+RCHARGE charge_source charge_in 100
+XBUF2 charge_y charge_in vddd 0 sg13g2_buf_1
+XUPC charge_y charge_h charge_hb vdda vddd 0 level_up
+VSTART vstart_source 0 0.3
+RSTART vstart_source vstart 1k
 VRAMP ramp_source 0 0.3
 RRAMP ramp_source vramp 1k
 {blocks}
@@ -203,7 +211,7 @@ tran 1n 600n
 
 HOLD_BLOCK = """V{point} source_{point} 0 {volts}
 R{point} source_{point} vin_{point} 1k
-XTH{point} vin_{point} hold_{point} sample_h sample_hb vdda 0 th
+XTH{point} vin_{point} hold_{point} sample_h sample_hb charge_h vstart vdda 0 th
 I{point} vdda ibias_{point} 1.875u
 XCOMP{point} hold_{point} vramp ibias_{point} comp_{point} vdda 0 comparator
 XWHOLD{point} hold_{point} 0 cparasitic c=10f
@@ -219,10 +227,12 @@ HOLD_C = """* cerslope model: hold capacitance
 VDDA vdda 0 {vdd}
 VSAMPLE sample_h 0 0
 VSAMPLEB sample_hb 0 {vdd}
+VCHARGE charge_h 0 {vdd}
+VSTART vstart 0 0.3
 VIN vin 0 0.9
 RKEEP vin hold 10G
 IPROBE 0 hold dc 0 ac 1
-XTH vin hold sample_h sample_hb vdda 0 th
+XTH vin hold sample_h sample_hb charge_h vstart vdda 0 th
 IBIAS vdda ibias 1.875u
 VRAMP vramp 0 0.3
 XCOMP hold vramp ibias comp_h vdda 0 comparator

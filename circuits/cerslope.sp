@@ -9,7 +9,7 @@ XUPR reset reset_h reset_hb vdda vddd vss level_up
 XUPC charge charge_h charge_hb vdda vddd vss level_up
 
 * signal path
-XTH vin hold sample_h sample_hb vdda vss th
+XTH vin hold sample_h sample_hb charge_h vstart vdda vss th
 XRAMP iref charge_h charge_hb vstart vramp icomp vdda vss ramp
 XRESET vramp vstart reset_h vss ramp_reset
 XCOMP hold vramp icomp comp_h vdda vss comparator
