@@ -21,8 +21,9 @@ build/venv/.done: requirements.txt
 	touch $@
 
 # codes for 0.45, 0.9 and 1.35 V at typical
+# A row that fails makes signoff sim exit 1, which pipefail keeps past tee.
 typ: build/venv/.done build/cosim/cerslope_cosim.so build/layout/ramp.gds
-	signoff sim signoff/cerslope.toml convert --corner typical | tee build/typ.log
+	set -o pipefail; signoff sim signoff/cerslope.toml convert --corner typical | tee build/typ.log
 	$(PYTHON) -m cerslope.typ build/typ.log
 
 pytest: build/venv/.done

@@ -1,7 +1,8 @@
 * cerslope ripple bench
-* Four conversions of 0.9 V with 50 mVpp at 1 MHz on the analog supply. A
-* frame is 14.4 ripple periods, so the frames start at 0, 144, 288 and 72
-* degrees of the ripple.
+* Four conversions of 0.9 V with 50 mVpp at 1 MHz on the analog supply,
+* after the first frame, whose result the control drops. A frame is 14.4
+* ripple periods, so the four frames start at 144, 288, 72 and 216 degrees
+* of the ripple.
 .include $ROOT/benches/harness.sp
 
 
@@ -14,7 +15,7 @@ VIN vin_src 0 0.9
 .control
 set num_threads=1
 save v(valid) v(over) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-tran 1n 57.9u 0 2n
+tran 1n 72.3u 0 2n
 set wr_singlescale
 wrdata results.txt v(valid) v(over) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 .endc

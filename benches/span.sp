@@ -10,18 +10,20 @@
 .include $ROOT/circuits/level_up.sp
 .include $ROOT/circuits/level_down.sp
 .include $ROOT/circuits/cerslope.sp
+.include $ROOT/benches/sources.sp
 
 * frame timing
-* Clock edges fall on tstart + k tclk. Sample and reset fall at edge 3,
-* charge rises at edge 4 (charge edge 0), and the last decision sees the
-* comparator as it stood at charge edge 281.
+* Clock edges fall on tstart + k tclk. Edge 0 begins cycle 286 of the frame
+* before, where charge falls and sample and reset rise. Sample and reset
+* fall at edge 5 (cycle 3), charge rises at edge 6 (charge edge 0), and the
+* last decision sees the comparator as it stood at charge edge 281.
 .param tclk=50n
 .param tstart=100n
 .param tedge=1n
-.param tsample_end={tstart+3*tclk}
-.param tcharge={tstart+4*tclk}
-.param tlast={tstart+285*tclk}
-.param tstop={tstart+288*tclk}
+.param tsample_end={tstart+5*tclk}
+.param tcharge={tstart+6*tclk}
+.param tlast={tstart+287*tclk}
+.param tstop={tstart+290*tclk}
 .csparam tcharge={tcharge}
 .csparam tlast={tlast}
 .csparam tstop={tstop}
@@ -44,11 +46,8 @@ RCHARGE charge_src charge_in 100
 
 * one converter with its bench references and interface cells
 .subckt span_copy vin_src sample_in reset_in charge_in comp vdda vddd
-IREF iref 0 0.9375u
-RIREF iref 0 1G
-CIREF iref 0 0.5p
-VSTART vstart_src 0 0.3
-RSTART vstart_src vstart 100
+XIREF iref iref iref_sink
+XVSTART vstart vstart_source
 RIN vin_src vin 1k
 XINVS1 sample_y sample_in vddd 0 sg13g2_inv_1
 XINVS2 sample_a sample_y vddd 0 sg13g2_inv_1
@@ -56,7 +55,8 @@ XINVR1 reset_y reset_in vddd 0 sg13g2_inv_1
 XINVR2 reset_a reset_y vddd 0 sg13g2_inv_1
 XINVC1 charge_y charge_in vddd 0 sg13g2_inv_1
 XINVC2 charge_a charge_y vddd 0 sg13g2_inv_1
-XADC vin iref vstart sample_a reset_a charge_a comp vdda vddd 0 cerslope
+* The bias filter bypass stays open, as in every frame after the first.
+XADC vin iref vstart sample_a reset_a charge_a 0 comp vdda vddd 0 cerslope
 XCOMPBUF comp_b comp vddd 0 sg13g2_buf_1
 .ends span_copy
 
@@ -68,7 +68,7 @@ XTOP top_src sample_in reset_in charge_in comp_top vdda vddd span_copy
 
 * Each hold starts at the other end of the span and each ramp at the top of
 * a previous ramp, still charging until the frame starts, so sampling and
-* reset settle from a full step within the frame's own three cycles.
+* reset settle from a full step within the frame's own five cycles.
 .ic v(xbottom.xadc.hold)=1.5 v(xtop.xadc.hold)=0.3
 + v(xbottom.xadc.vramp)=1.75 v(xtop.xadc.vramp)=1.75
 

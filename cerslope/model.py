@@ -11,7 +11,7 @@ from scipy.interpolate import PchipInterpolator
 from .measure import LSB, NO_CROSSING, SPAN_HIGH, SPAN_LOW, MeasureError, ramp_residual
 
 CLOCK_PERIOD = 50e-9
-CHARGE_CLOCKS = 284
+CHARGE_CLOCKS = 282
 LAST_EDGE = 281
 BOLTZMANN = 1.380649e-23
 SWEEP_LOW = 0.29

@@ -2,10 +2,10 @@
 
 module cerslope_cosim (
   input  logic [2:0]  din,
-  output logic [12:0] dout
+  output logic [13:0] dout
 );
 
-  logic       sample, reset, charge, over, valid;
+  logic       sample, reset, charge, bypass, over, valid;
   logic [7:0] code;
 
   cerslope_ctrl ctrl (
@@ -15,11 +15,12 @@ module cerslope_cosim (
     .sample (sample),
     .reset  (reset),
     .charge (charge),
+    .bypass (bypass),
     .code   (code),
     .over   (over),
     .valid  (valid)
   );
 
-  assign dout = {code, over, valid, charge, reset, sample};
+  assign dout = {code, over, valid, bypass, charge, reset, sample};
 
 endmodule

@@ -3,6 +3,8 @@
 // The comparator passes a two-flop synchroniser, and the first low seen in the
 // charge phase, less the synchroniser's two cycles, becomes the nine-bit result
 // {over, code}, or 511 if the ramp never crossed, at the edge that begins cycle 287.
+// After reset the bias filter is bypassed through the first frame, whose result
+// is dropped, so the first valid result comes from a settled ramp current.
 
 module cerslope_ctrl (
   input  logic       clk,
@@ -11,15 +13,17 @@ module cerslope_ctrl (
   output logic       sample,
   output logic       reset,
   output logic       charge,
+  output logic       bypass,
   output logic [7:0] code,
   output logic       over,
   output logic       valid
 );
 
   localparam int unsigned FRAME_LAST    = 287;
+  localparam int unsigned SAMPLE_FIRST  = 286;
   localparam int unsigned SAMPLE_LAST   = 2;
-  localparam int unsigned RESET_LAST    = 2;
   localparam int unsigned CHARGE_FIRST  = 4;
+  localparam int unsigned CHARGE_LAST   = 285;
   localparam int unsigned LATENCY       = 2;
   localparam logic [8:0]  NO_CROSSING   = 9'd511;
 
@@ -46,16 +50,32 @@ module cerslope_ctrl (
       upcoming <= upcoming + 9'd1;
 
   // phases
+  // Sample and reset take the two cycles after charge edge 281, which no
+  // decision reads, and the first three of the next frame.
+  logic in_sample;
+
+  assign in_sample = upcoming <= 9'(SAMPLE_LAST) || upcoming >= 9'(SAMPLE_FIRST);
+
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       sample <= 1'b0;
       reset  <= 1'b1;
       charge <= 1'b0;
     end else begin
-      sample <= upcoming <= 9'(SAMPLE_LAST);
-      reset  <= upcoming <= 9'(RESET_LAST);
-      charge <= upcoming >= 9'(CHARGE_FIRST);
+      sample <= in_sample;
+      reset  <= in_sample;
+      charge <= upcoming >= 9'(CHARGE_FIRST) && upcoming <= 9'(CHARGE_LAST);
     end
+
+  // filter bypass
+  // Closed from reset through the first frame. It opens at the edge that
+  // begins cycle 287, inside the next sample and reset phase, so no ramp is
+  // charging when its charge lands on the gate line.
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n)
+      bypass <= 1'b1;
+    else if (upcoming == 9'(FRAME_LAST))
+      bypass <= 1'b0;
 
   // crossing search
   // Edge j of the charge phase begins cycle 4 + j and looks at comp_sync,
@@ -86,14 +106,20 @@ module cerslope_ctrl (
     end
 
   // result
+  // The first frame's result comes from a bias still on its bypass and is
+  // dropped.
+  logic publish;
+
+  assign publish = upcoming == 9'(FRAME_LAST) && !bypass;
+
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       code  <= '0;
       over  <= 1'b0;
       valid <= 1'b0;
     end else begin
-      valid <= upcoming == 9'(FRAME_LAST);
-      if (upcoming == 9'(FRAME_LAST))
+      valid <= publish;
+      if (publish)
         {over, code} <= result;
     end
 

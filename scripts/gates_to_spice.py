@@ -7,7 +7,7 @@ import re
 import sys
 
 SUBCKT = "cerslope_ctrl_gates"
-PORTS = ["clk", "rst_n", "comp", "sample", "reset", "charge"] + [
+PORTS = ["clk", "rst_n", "comp", "sample", "reset", "charge", "bypass"] + [
     f"code{bit}" for bit in range(8)
 ] + ["over", "valid"]
 SUPPLIES = {"VDD": "vddd", "VSS": "vss"}

@@ -10,7 +10,7 @@ module tb_cerslope_ctrl;
   logic       clk = 1'b0;
   logic       rst_n;
   logic       comp = 1'b1;
-  logic       sample, reset, charge, over, valid;
+  logic       sample, reset, charge, bypass, over, valid;
   logic [7:0] code;
 
   cerslope_ctrl dut (.*);
@@ -26,14 +26,18 @@ module tb_cerslope_ctrl;
 
   // Icarus gives $isunknown of a concatenation as 1, so reduce with xor
   function automatic bit unknown();
-    return ^{sample, reset, charge, code, over, valid} === 1'bx;
+    return ^{sample, reset, charge, bypass, code, over, valid} === 1'bx;
   endfunction
 
   // frame checker
   // The third edge after rst_n rises must begin cycle 0 of the first frame.
+  // Sample and reset of a frame after the first begin at cycle 286 of the
+  // frame before. The first frame keeps the bias bypass closed up to its
+  // cycle 287 and raises no valid.
   logic       released = 1'b0;
   int         edges = 0;
   int         cycle = -1;
+  int         frame = -1;
   logic [8:0] held = '0;
   logic [8:0] reported;
   event       frame_begun, result_out;
@@ -42,6 +46,7 @@ module tb_cerslope_ctrl;
     if (released) begin
       edges++;
       cycle = edges >= 3 ? (edges - 3) % FRAME : -1;
+      frame = edges >= 3 ? (edges - 3) / FRAME : -1;
       if (cycle == 0)
         ->frame_begun;
     end
@@ -50,24 +55,26 @@ module tb_cerslope_ctrl;
     if (unknown())
       fail("unknown output");
     if (cycle < 0) begin
-      if (sample !== 1'b0 || reset !== 1'b1 || charge !== 1'b0 || valid !== 1'b0
-          || {over, code} !== 9'd0)
+      if (sample !== 1'b0 || reset !== 1'b1 || charge !== 1'b0 || bypass !== 1'b1
+          || valid !== 1'b0 || {over, code} !== held)
         fail("reset state");
     end else begin
-      if (sample !== (cycle <= 2))
+      if (sample !== (cycle <= 2 || cycle >= 286))
         fail($sformatf("sample in cycle %0d", cycle));
-      if (reset !== (cycle <= 2))
+      if (reset !== (cycle <= 2 || cycle >= 286))
         fail($sformatf("reset in cycle %0d", cycle));
-      if (charge !== (cycle >= 4))
+      if (charge !== (cycle >= 4 && cycle <= 285))
         fail($sformatf("charge in cycle %0d", cycle));
-      if (valid !== (cycle == FRAME - 1))
-        fail($sformatf("valid in cycle %0d", cycle));
-      if (cycle == FRAME - 1) begin
+      if (bypass !== (frame == 0 && cycle < FRAME - 1))
+        fail($sformatf("bypass in frame %0d cycle %0d", frame, cycle));
+      if (valid !== (frame > 0 && cycle == FRAME - 1))
+        fail($sformatf("valid in frame %0d cycle %0d", frame, cycle));
+      if (valid) begin
         held     = {over, code};
         reported = {over, code};
         ->result_out;
       end else if ({over, code} !== held) begin
-        fail($sformatf("result changed in cycle %0d", cycle));
+        fail($sformatf("result changed in frame %0d cycle %0d", frame, cycle));
       end
     end
   end
@@ -123,6 +130,18 @@ module tb_cerslope_ctrl;
     #37.3ns rst_n = 1'b1;
     released = 1'b1;
 
+    // The first frame converts with the bypass closed and its result is
+    // dropped, so the first case runs in the second frame.
+    @(frame_begun);
+    #(at_j(100)) comp = 1'b0;
+    @(frame_begun);
+    if ({over, code} !== 9'd0) begin
+      fail("first frame published a result");
+      $display("case first_frame_dropped FAIL");
+    end else begin
+      $display("case first_frame_dropped ok");
+    end
+
     run_case("high_all_frame",  1, NONE,                 NONE,     NONE,       511);
     run_case("fall_j130",       1, at_j(130),            NONE,     NONE,       128);
     run_case("fall_j283",       1, at_j(283),            NONE,     NONE,       281);
@@ -151,19 +170,33 @@ module tb_cerslope_ctrl;
     run_case("low_until_charge", 1, 5ns,      at_edge(0) - 6ns,  at_j(50),          48);
     run_case("high_at_charge_only", 1, 5ns,   at_edge(0) - 6ns,  at_edge(0) + 8ns,   1);
     run_case("fall_j0_again",   1, at_j(0) + 9.1ns,      NONE,     NONE,         0);
+    run_case("fall_after_charge_end", 1, 286 * PERIOD + 10ns, NONE,  NONE,       511);
 
-    // asynchronous reset assertion
-    #(PERIOD * 40 + 7.7ns) rst_n = 1'b0;
+    // asynchronous reset in the middle of a charge phase, then the same
+    // sequence as after power-up: the bypass closes at once, the first
+    // frame publishes nothing, and the second converts
+    @(frame_begun);
+    #(PERIOD * 140 + 7.7ns) rst_n = 1'b0;
     released = 1'b0;
+    cycle = -1;
+    frame = -1;
     #2ns;
-    reset_ok = sample === 1'b0 && reset === 1'b1 && charge === 1'b0 && valid === 1'b0
-               && {over, code} === 9'd0;
+    reset_ok = sample === 1'b0 && reset === 1'b1 && charge === 1'b0 && bypass === 1'b1
+               && valid === 1'b0 && {over, code} === 9'd0;
     if (!reset_ok)
       fail("asynchronous reset");
     if (reset_ok)
       $display("case async_reset ok");
     else
       $display("case async_reset FAIL");
+    held = '0;
+
+    #(3 * PERIOD + 11.1ns) rst_n = 1'b1;
+    edges = 0;
+    released = 1'b1;
+    @(frame_begun);
+    #(at_j(30)) comp = 1'b0;
+    run_case("after_reset_fall_j77", 1, at_j(77),   NONE,     NONE,          75);
 
     $display("bench_failures = %0d", failures);
     $finish;

@@ -5,12 +5,12 @@ module tb_cerslope_reset;
 
   localparam realtime PERIOD = 50ns;
   localparam int      FRAME  = 288;
-  localparam int      BITS   = 13;
+  localparam int      BITS   = 14;
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       comp;
-  logic       sample, reset, charge, over, valid;
+  logic       sample, reset, charge, bypass, over, valid;
   logic [7:0] code;
 
   cerslope_ctrl dut (.*);
@@ -25,7 +25,7 @@ module tb_cerslope_reset;
   int              shown = 0;
 
   function automatic logic [BITS-1:0] outputs();
-    return {sample, reset, charge, over, valid, code};
+    return {sample, reset, charge, bypass, over, valid, code};
   endfunction
 
   task automatic check(input string where);
@@ -65,13 +65,21 @@ module tb_cerslope_reset;
     #(PERIOD / 3) rst_n = 1'b1;
     check("at release");
 
-    // first frame after the release and the valid pulse that ends it
+    // the first frame after the release, whose result is dropped, then the
+    // second and the valid pulse that ends it; the comparator is unknown
+    // again through the second frame's sample and reset, from cycle 286
     edges(6);
     #(PERIOD - 5ns) comp = 1'b1;
     edges(1 + 150);
     comp = 1'b0;
-    edges(FRAME - 154);
-    comp = 1'b1;
+    edges(131);
+    comp = 1'bx;
+    edges(5);
+    #(PERIOD - 5ns) comp = 1'b1;
+    edges(1 + 150);
+    comp = 1'b0;
+    edges(131);
+    comp = 1'bx;
     edges(3);
   endtask
 
