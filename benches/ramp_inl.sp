@@ -3,17 +3,15 @@
 .include $ROOT/circuits/ramp_reset.sp
 .include $ROOT/circuits/comparator.sp
 .include $ROOT/circuits/level_down.sp
+.include $ROOT/benches/sources.sp
 
 * supplies
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
 
 * reference current and start level
-IREF iref 0 0.9375u
-RREF iref 0 1G
-CREF iref 0 0.5p
-VSTART vstart_source 0 0.3
-RSTART vstart_source vstart 100
+XSINK iref iref_sink
+XSTART vstart vstart_source
 
 * phases
 * Reset 200 ns, release 50 ns, then charge for 290 cycles.
@@ -28,8 +26,8 @@ RCHARGEB chargeb_source charge_hb 1k
 VHOLD hold_source 0 1.6
 RHOLD hold_source hold 1k
 
-* ramp with its loads
-XRAMP iref charge_h charge_hb vstart vramp icomp vdda 0 ramp
+* ramp with its loads, filter bypass open
+XRAMP iref charge_h charge_hb 0 vdda vstart vramp icomp vdda 0 ramp
 XRESET vramp vstart reset_h 0 ramp_reset
 XCOMP hold vramp icomp comp_h vdda 0 comparator
 XDOWN comp_h comp vddd 0 level_down

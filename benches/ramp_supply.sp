@@ -3,19 +3,17 @@
 .include $ROOT/circuits/ramp_reset.sp
 .include $ROOT/circuits/comparator.sp
 .include $ROOT/circuits/level_down.sp
+.include $ROOT/benches/sources.sp
 
 * one ramp with its bench loads
-* iref sinks 0.9375 uA with 1 GOhm and 0.5 pF across it, vstart is 0.3 V
-* behind 100 Ohm and the comparator holds 1.6 V on its other input.
+* The filter bypass is open and the comparator holds 1.6 V on its other
+* input.
 .subckt ramp_copy vramp inn reset_h charge_h charge_hb vdda vddd
-IREF iref 0 0.9375u
-RREF iref 0 1G
-CREF iref 0 0.5p
-VSTART vstart_source 0 0.3
-RSTART vstart_source vstart 100
+XSINK iref iref_sink
+XSTART vstart vstart_source
 VHOLD hold_source 0 1.6
 RHOLD hold_source hold 1k
-XRAMP iref charge_h charge_hb vstart vramp icomp vdda 0 ramp
+XRAMP iref charge_h charge_hb 0 vdda vstart vramp icomp vdda 0 ramp
 XRESET vramp vstart reset_h 0 ramp_reset
 XCOMP hold inn icomp comp_h vdda 0 comparator
 XDOWN comp_h comp vddd 0 level_down

@@ -3,7 +3,7 @@
 * nominal voltage, a little below the output resistance of a plain 2/4
 * NMOS mirror sink, and 1 pF of pin capacitance. vstart is 0.3 V behind
 * 1 kOhm.
-.param vpin_nominal=0.6
+.param vpin_nominal=0.72
 
 .subckt iref_sink iref
 IREF iref 0 0.9375u

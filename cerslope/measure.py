@@ -68,13 +68,27 @@ def crossing(time, volts, level, rising=True, after=None):
     raise MeasureError(f"the waveform does not {direction} {level:g} V")
 
 
+def window_start(time, volts, low):
+    """Where a rising ramp passes low, or its first sample if it starts less than one LSB above low.
+
+    The ramp current flows into vstart's source until charge starts, so a ramp
+    can start a little above the bottom of the span and never cross it.
+    """
+    try:
+        return crossing(time, volts, low)
+    except MeasureError:
+        if low <= volts[0] < low + LSB:
+            return float(time[0])
+        raise
+
+
 def ramp_residual(time, volts, low=SPAN_LOW, high=SPAN_HIGH, points=4001):
     """Least-squares line through a rising ramp between two levels, and the ramp's residual from it.
 
     The ramp is resampled evenly in time first, because the simulator's own steps crowd
     round the clock edges and would weight those stretches more.
     """
-    start = crossing(time, volts, low)
+    start = window_start(time, volts, low)
     stop = crossing(time, volts, high, after=start)
     grid = np.linspace(start, stop, points)
     ramp = np.interp(grid, time, volts)

@@ -49,6 +49,21 @@ def test_straight_ramp_slope():
     assert fit["slope"] == pytest.approx(1.2 / 12.8e-6, rel=1e-6)
 
 
+def test_ramp_starting_just_above_the_span_is_fitted_from_its_start():
+    time = np.linspace(0, 12.8e-6, 3000)
+    volts = 0.301 + 1.2 / 12.8e-6 * time
+    fit = ramp_fit(time, volts)
+    assert fit["start"] == 0
+    assert fit["slope"] == pytest.approx(1.2 / 12.8e-6, rel=1e-6)
+
+
+def test_ramp_starting_high_above_the_span_is_refused():
+    time = np.linspace(0, 12.8e-6, 3000)
+    volts = 0.3 + 2 * LSB + 1.2 / 12.8e-6 * time
+    with pytest.raises(MeasureError, match="0.3"):
+        ramp_fit(time, volts)
+
+
 def test_falling_ramp_is_refused():
     time, volts = bowed_ramp(0.0)
     with pytest.raises(MeasureError):
