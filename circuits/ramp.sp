@@ -17,11 +17,11 @@ XMBD gate bypass_h gate vdda sg13_hv_pmos w=0.3u l=1u ng=1
 * The common-gate device (2/2) holds the pin about one Vgs above vss, near
 * 0.72 V at typical, so the user's sink sees no supply. Its gate sits on two
 * stacked diodes (2/2 over 2/4) fed with about 0.5 uA by a copy of the
-* cascode bias diode, which keeps the pin within 20 mV over 3.0 to 3.6 V.
-* That copy is off while the ramp is off, so the long PMOS with its gate on
-* vss adds 0.15 uA from vdda alone. It keeps the common-gate device on at
-* power-up, where the sink then pulls the diode node down and starts the
-* mirror.
+* cascode bias diode, which keeps the pin within about 20 mV from 3.0 to
+* 3.6 V. That copy is off while the ramp is off, so the long PMOS with its
+* gate on vss adds 0.15 uA from vdda alone. It keeps the common-gate device
+* on at power-up, where the sink then pulls the diode node down and starts
+* the mirror.
 XMIN diode input_gate iref vss sg13_hv_nmos w=2u l=2u ng=1
 XMID1 input_gate input_gate input_mid vss sg13_hv_nmos w=2u l=2u ng=1
 XMID2 input_mid input_mid vss vss sg13_hv_nmos w=2u l=4u ng=1
@@ -38,11 +38,11 @@ XMSR2 sref diode vdda vdda sg13_hv_pmos w=10u l=20u ng=1
 XMCR diode cgate sref vdda sg13_hv_pmos w=20u l=2u ng=1
 
 * gate-line filter
-* The model gives 3.24 MOhm for the four rhigh segments. With the 2 pF
-* capacitor to vdda and the gate capacitance of the units on the line, wRC
-* is about 160 at 1 MHz. The resistor sits in an n-well on vdda, because
-* capacitance from the gate line to ground would carry the ripple straight
-* past the filter.
+* The model gives 3.24 MOhm for the four rhigh segments at typical. With
+* the 2 pF capacitor to vdda and the gate capacitance of the units, the line
+* carries about 7.1 pF, so wRC is about 140 at 1 MHz. The resistor sits in
+* an n-well on vdda, because capacitance from the gate line to ground would
+* carry the ripple straight past the filter.
 XRF1 diode rf1 vdda rhigh w=0.5u l=250u
 XRF2 rf1 rf2 vdda rhigh w=0.5u l=250u
 XRF3 rf2 rf3 vdda rhigh w=0.5u l=250u
