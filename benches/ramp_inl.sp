@@ -10,7 +10,7 @@ VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
 
 * reference current and start level
-XSINK iref iref_sink
+XSINK iref iref iref_sink
 XSTART vstart vstart_source
 
 * phases

@@ -7,9 +7,10 @@
 
 * one ramp with its bench loads
 * The filter bypass is open and the comparator holds 1.6 V on its other
-* input.
-.subckt ramp_copy vramp inn reset_h charge_h charge_hb vdda vddd
-XSINK iref iref_sink
+* input. Every copy's iref sink returns to the pin voltage of the copy on
+* the corner's own supply, so the 3.0 and 3.6 V copies see their pins move.
+.subckt ramp_copy vramp inn reset_h charge_h charge_hb vdda vddd iref reference
+XSINK iref reference iref_sink
 XSTART vstart vstart_source
 VHOLD hold_source 0 1.6
 RHOLD hold_source hold 1k
@@ -32,7 +33,7 @@ VCHARGE30 charge30_source 0 PWL(0 0 250n 0 251n 3.0)
 RCHARGE30 charge30_source charge30 1k
 VCHARGEB30 chargeb30_source 0 PWL(0 3.0 250n 3.0 251n 0)
 RCHARGEB30 chargeb30_source chargeb30 1k
-X30 vramp30 vramp30 reset30 charge30 chargeb30 vdda30 vddd ramp_copy
+X30 vramp30 vramp30 reset30 charge30 chargeb30 vdda30 vddd iref30 irefr ramp_copy
 
 * ramp on 3.6 V
 VDDA36 vdda36 0 3.6
@@ -42,7 +43,7 @@ VCHARGE36 charge36_source 0 PWL(0 0 250n 0 251n 3.6)
 RCHARGE36 charge36_source charge36 1k
 VCHARGEB36 chargeb36_source 0 PWL(0 3.6 250n 3.6 251n 0)
 RCHARGEB36 chargeb36_source chargeb36 1k
-X36 vramp36 vramp36 reset36 charge36 chargeb36 vdda36 vddd ramp_copy
+X36 vramp36 vramp36 reset36 charge36 chargeb36 vdda36 vddd iref36 irefr ramp_copy
 
 * ripple copy, charging into 0.9 V
 * The comparator input is held by its own source, so the ramp current is
@@ -53,7 +54,7 @@ RCHARGER vddar charger 1k
 RCHARGEBR 0 chargebr 1k
 VRAMPR vrampr 0 0.9
 VINNR innr 0 0.9
-XR vrampr innr 0 charger chargebr vddar vddd ramp_copy
+XR vrampr innr 0 charger chargebr vddar vddd irefr irefr ramp_copy
 
 .control
 set num_threads=1

@@ -37,13 +37,12 @@ class BenchError(Exception):
 # The held input sits above the whole sweep. At 1.6 V, as in the transistor ramp bench, the
 # comparator switched inside the sweep and its kick put a 1 % step on C(V) at 1.6 V.
 RAMP_FIXTURE = """
+.include $ROOT/benches/sources.sp
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
-IREF iref 0 dc 0.9375u ac 1
-RREF iref 0 1G
-CREF iref 0 0.5p
-VSTART vstart_source 0 0.3
-RSTART vstart_source vstart 100
+XSINK iref iref iref_sink
+INOISE iref 0 dc 0 ac 1
+XSTART vstart vstart_source
 VRESET reset_source 0 0
 RRESET reset_source reset_h 1k
 VCHARGE charge_source 0 {vdd}
@@ -52,7 +51,7 @@ VCHARGEB chargeb_source 0 0
 RCHARGEB chargeb_source charge_hb 1k
 VHOLD hold_source 0 1.9
 RHOLD hold_source hold 1k
-XRAMP iref charge_h charge_hb vstart vramp icomp vdda 0 ramp
+XRAMP iref charge_h charge_hb 0 vdda vstart vramp icomp vdda 0 ramp
 XRESET vramp vstart reset_h 0 ramp_reset
 XCOMP hold vramp icomp comp_h vdda 0 comparator
 XDOWN comp_h comp vddd 0 level_down
@@ -99,7 +98,7 @@ HSENSE sense 0 VFORCE 1
 set num_threads=1
 op
 print v(xramp.gate)
-noise v(sense) IREF dec 20 1 1G
+noise v(sense) INOISE dec 20 1 1G
 setplot previous
 set wr_singlescale
 wrdata {name}.txt onoise_spectrum
