@@ -43,6 +43,12 @@ proc tap {kind x1 y1 x2 y2} {
     rect hv${kind}tapc $x1 $y1 $x2 $y2
 }
 
+# The 0.3 um wide devices get contact strips of 0.06 um2 of metal1, under
+# M1.d's 0.09 um2. This lengthens a strip away from the gate pad.
+proc strip {x y dy} {
+    rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + $dy}]
+}
+
 proc device {type args} {
     set params [dict merge [sg13g2::${type}_defaults] $args]
     set params [sg13g2::${type}_check $params]
@@ -91,19 +97,33 @@ drc off
 
 # devices
 set unit [device sg13_hv_pmos w 20 l 20 nf 1 guard 0 topc 0 botc 1]
+set half [device sg13_hv_pmos w 10 l 20 nf 1 guard 0 topc 0 botc 1]
 set casc [device sg13_hv_pmos w 20 l 2 nf 1 guard 0 topc 1 botc 0]
 set switch [device sg13_hv_pmos w 1 l 0.45 nf 1 guard 0 topc 1 botc 0]
 set diode [device sg13_hv_pmos w 1 l 8 nf 1 guard 0 topc 1 botc 0]
+set feed [device sg13_hv_pmos w 0.5 l 8 nf 1 guard 0 topc 1 botc 0]
+set start [device sg13_hv_pmos w 0.3 l 200 nf 1 guard 0 topc 0 botc 1]
+set bypass [device sg13_hv_pmos w 0.3 l 2 nf 1 guard 0 topc 1 botc 0]
+set bypass_dummy [device sg13_hv_pmos w 0.3 l 1 nf 1 guard 0 topc 1 botc 0]
 set nmos [device sg13_hv_nmos w 2 l 4 nf 1 guard 0 topc 1 botc 0]
+set input_up [device sg13_hv_nmos w 2 l 2 nf 1 guard 0 topc 1 botc 0]
+set input_down [device sg13_hv_nmos w 2 l 2 nf 1 guard 0 topc 0 botc 1]
 set res [device rhigh w 0.5 l 250 bar 0 guard 0]
 # The generator stops cap_cmim at 30 um, a limit of its own. MIM.g allows 75 um.
 set cap [device cap_cmim w 36 l 36 wmax 75 lmax 75]
 
 set unit_pins [pins $unit {D S G}]
+set half_pins [pins $half {D S G}]
 set casc_pins [pins $casc {D S G}]
 set switch_pins [pins $switch {D S G}]
 set diode_pins [pins $diode {D S G}]
+set feed_pins [pins $feed {D S G}]
+set start_pins [pins $start {D S G}]
+set bypass_pins [pins $bypass {D S G}]
+set bypass_dummy_pins [pins $bypass_dummy {D S G}]
 set nmos_pins [pins $nmos {D S G}]
+set input_up_pins [pins $input_up {D S G}]
+set input_down_pins [pins $input_down {D S G}]
 set res_pins [pins $res {R1 R2}]
 load ramp
 
@@ -111,45 +131,60 @@ load ramp
 set pitch 24.0
 set x0 60.0
 set y_unit 30.0
+set y_half 25.0
 set y_casc 60.7
+set track_source 33.0
+set track_sref 35.0
 set track_nbias 41.4
-set track_iref 42.4
+set track_diode 42.4
 set track_vdda 43.4
 set track_icomp 44.4
-set low_iref 16.6
+set low_diode 16.6
 set low_vdda 17.6
 set low_gate 18.6
 set cgate_bus 72.2
+set well_right 284.0
 set well_top 74.6
 set tap_bottom 15.2
 set tap_middle 43.4
 set tap_top 73.6
 set spine_left 45.5
-set spine_right 219.0
-set riser_iref 216.5
-set riser_nbias 239.5
-set edge 258.9
+set spine_right 267.0
+set riser_diode 264.5
+set riser_nbias 287.5
+set edge 306.9
+set pin_left -1.5
 set ring_left -0.9
-set ring_right 258.5
-set ring_bottom -0.9
+set ring_right 306.5
+set ring_bottom -2.4
 set ring_top 76.5
 set top_edge 76.9
 
-# Source units in one row, cascodes above in the same order. The reference
-# and ramp units sit in the middle with the comparator legs either side.
-# The bias unit has no cascode, so a dummy takes its place in that row.
-set units {dummy MSB MSI1 MSR MS MSI2 dummy}
-set cascodes {dummy dummy MCI1 MCR MC MCI2 dummy}
+# Source units in one row, cascodes above. The reference (A) and ramp (B)
+# halves sit in the middle as A B B A, with the comparator legs either side.
+# The bias unit has no cascode, and the second half of each pair shares the
+# cascode of the first, so dummies take those places in the cascode row.
+set units {dummy MSB MSI1 MSR1 MS1 MS2 MSR2 MSI2 dummy}
+set cascodes {dummy dummy MCI1 MCR MC dummy dummy MCI2 dummy}
 
-for {set i 0} {$i < 7} {incr i} {
+for {set i 0} {$i < 9} {incr i} {
     set x [expr {$x0 + $i * $pitch}]
     set kind [lindex $units $i]
     set ckind [lindex $cascodes $i]
-    place $unit [expr {$kind eq "dummy" ? "XD$i" : "X$kind"}] $x $y_unit
-    set xd [pinx $unit_pins D $x]
-    set xs [pinx $unit_pins S $x]
-    set yd [piny $unit_pins D $y_unit]
-    set yg [piny $unit_pins G $y_unit]
+    if {$kind in {MSR1 MSR2 MS1 MS2}} {
+        set cell $half
+        set cell_pins $half_pins
+        set y $y_half
+    } else {
+        set cell $unit
+        set cell_pins $unit_pins
+        set y $y_unit
+    }
+    place $cell [expr {$kind eq "dummy" ? "XD$i" : "X$kind"}] $x $y
+    set xd [pinx $cell_pins D $x]
+    set xs [pinx $cell_pins S $x]
+    set yd [piny $cell_pins D $y]
+    set yg [piny $cell_pins G $y]
 
     # cascode source straight over the unit drain
     set xc [expr {$xd - [lindex [dict get $casc_pins S] 0]}]
@@ -166,7 +201,7 @@ for {set i 0} {$i < 7} {incr i} {
     # unit gate
     switch $kind {
         dummy {set target $low_vdda}
-        MSR {set target $low_iref}
+        MSR1 - MSR2 {set target $low_diode}
         default {set target $low_gate}
     }
     vwire metal2 $x $yg $target
@@ -177,8 +212,14 @@ for {set i 0} {$i < 7} {incr i} {
         MSB {
             vwire metal2 $xd $yd $track_nbias
             via 2 $xd $track_nbias
-            vwire metal2 $xd $ycd $track_vdda
-            via 2 $xd $track_vdda
+        }
+        MS2 {
+            vwire metal2 $xd $yd $track_source
+            via 2 $xd $track_source
+        }
+        MSR2 {
+            vwire metal2 $xd $yd $track_sref
+            via 2 $xd $track_sref
         }
         dummy {
             vwire metal2 $xd $yd $ycd
@@ -186,11 +227,21 @@ for {set i 0} {$i < 7} {incr i} {
         }
         default {vwire metal2 $xd $yd $ycd}
     }
+    switch $kind {
+        MS1 {via 2 $xd $track_source}
+        MSR1 {via 2 $xd $track_sref}
+    }
+
+    # dummy cascode over a unit that does not feed it
+    if {$kind in {MSB MS2 MSR2}} {
+        vwire metal2 $xd $ycd $track_vdda
+        via 2 $xd $track_vdda
+    }
 
     # cascode drain and gate
     switch $ckind {
         MCI1 - MCI2 {set target $track_icomp}
-        MCR {set target $track_iref}
+        MCR {set target $track_diode}
         MC {set target ""}
         default {set target $track_vdda}
     }
@@ -208,14 +259,14 @@ for {set i 0} {$i < 7} {incr i} {
 }
 
 # wells and their ties
-rect nwell 1.0 14.0 236.0 $well_top
-rect nwell 1.0 1.0 256.5 12.0
+rect nwell 1.0 14.0 $well_right $well_top
+rect nwell 1.0 -0.4 266.5 12.0
 foreach y [list $tap_bottom $tap_middle $tap_top] {
-    tap n 1.8 [expr {$y - 0.15}] 235.2 [expr {$y + 0.15}]
+    tap n 1.8 [expr {$y - 0.15}] [expr {$well_right - 0.8}] [expr {$y + 0.15}]
 }
-tap n 1.8 10.85 255.7 11.15
+tap n 1.8 10.85 265.7 11.15
 # vdda plate over the gap between the two wells, so no gate wire sees substrate there
-rect metal1 1.7 10.75 255.7 [expr {$tap_bottom + 0.25}]
+rect metal1 1.7 10.75 265.7 [expr {$tap_bottom + 0.25}]
 
 # vdda spines
 foreach x [list $spine_left $spine_right] {
@@ -225,20 +276,23 @@ foreach x [list $spine_left $spine_right] {
 }
 
 # tracks between the rows, under the source row and over the cascodes
+set x_input 294.0
+hwire metal3 $track_source [lindex $column(4) 1] [lindex $column(5) 1]
+hwire metal3 $track_sref [lindex $column(3) 1] [lindex $column(6) 1]
 hwire metal3 $track_nbias [lindex $column(1) 1] $riser_nbias
 hwire metal3 $track_vdda $spine_left $spine_right
-hwire metal3 $track_iref [lindex $column(3) 3] $edge
+hwire metal3 $track_diode [lindex $column(3) 3] [pinx $input_down_pins D $x_input]
 hwire metal3 $track_icomp [lindex $column(2) 3] $edge
-hwire metal3 $low_gate 3.15 [lindex $column(5) 0]
+hwire metal3 $low_gate 13.15 [lindex $column(7) 0]
 hwire metal3 $low_vdda $spine_left $spine_right
-hwire metal3 $low_iref 1.5 $riser_iref
-hwire metal3 $cgate_bus [lindex $column(2) 2] 237.5
-vwire metal2 $riser_iref $low_iref $track_iref
-via 2 $riser_iref $low_iref
-via 2 $riser_iref $track_iref
+hwire metal3 $low_diode 1.5 $riser_diode
+hwire metal3 $cgate_bus [lindex $column(2) 2] 285.5
+vwire metal2 $riser_diode $low_diode $track_diode
+via 2 $riser_diode $low_diode
+via 2 $riser_diode $track_diode
 
-# gate-line filter: four rows in series, iref and gate both at the left end
-set xr [expr {3.0 + 125.43}]
+# gate-line filter: four rows in series, diode and gate both at the left end
+set xr [expr {13.0 + 125.43}]
 set i 0
 foreach y {3.0 5.0 7.0 9.0} {
     place $res XRF[incr i] $xr $y 90
@@ -248,12 +302,42 @@ set left [expr {$xr + [lindex [dict get $res_pins R2] 1]}]
 vwire metal2 $right 3.0 5.0
 vwire metal2 $left 5.0 7.0
 vwire metal2 $right 7.0 9.0
-vwire metal3 1.5 $low_iref 3.0
+vwire metal3 1.5 $low_diode 3.0
 hwire metal3 3.0 1.5 $left
 via 2 $left 3.0
 via 3 $left $low_gate
-vwire metal4 $left $low_gate 9.0
+vwire metal4 $left $low_gate 4.2
 stack $left 9.0 2 4
+
+# Filter bypass at the left end of the filter, in its well. The switch
+# joins the diode row to the gate line, and the dummy sits on the gate line.
+set y_bypass 5.0
+set x_switch 6.0
+set x_dummy 9.5
+set y_shunt 4.2
+set y_bypass_hb 7.0
+set y_bypass_h 8.0
+place $bypass XMBY $x_switch $y_bypass
+place $bypass_dummy XMBD $x_dummy $y_bypass
+set xd [pinx $bypass_pins D $x_switch]
+vwire metal2 $xd [piny $bypass_pins D $y_bypass] 3.0 0.2
+via 2 $xd 3.0
+set xs [pinx $bypass_pins S $x_switch]
+set xds [pinx $bypass_dummy_pins S $x_dummy]
+foreach x [list $xd $xs [pinx $bypass_dummy_pins D $x_dummy] $xds] {
+    strip $x [piny $bypass_pins S $y_bypass] -0.3
+}
+foreach x [list $xs [pinx $bypass_dummy_pins D $x_dummy] $xds] {
+    vwire metal2 $x [piny $bypass_pins S $y_bypass] $y_shunt 0.2
+}
+hwire metal2 $y_shunt $xs $xds
+via 2 $xds $y_shunt
+hwire metal3 $y_shunt $xds $left
+via 3 $left $y_shunt
+foreach {x y} [list $x_switch $y_bypass_hb $x_dummy $y_bypass_h] {
+    vwire metal2 $x [piny $bypass_pins G $y_bypass] $y 0.2
+    hwire metal2 $y $pin_left $x
+}
 
 # filter capacitor: top plate down to the gate line, bottom plate to vdda
 place $cap XCF 22.0 42.0
@@ -304,7 +388,7 @@ foreach {x y xup} [list $x_ramp $y_charge_hb $x_charge_hb $x_start $y_charge_h $
 }
 
 # cascode gate diode
-set xp 226.0
+set xp 274.0
 set yp 67.0
 place $diode XMPB $xp $yp
 vwire metal2 $xp [piny $diode_pins G $yp] $cgate_bus
@@ -325,8 +409,8 @@ set yn 62.0
 set y_gates [expr {$yn + 2.5}]
 set y_vss [expr {$yn - 2.5}]
 set y_cgate [expr {$yn - 3.5}]
-set x_diode 243.0
-set x_mirror 250.0
+set x_diode 291.0
+set x_mirror 298.0
 place $nmos XMNB1 $x_diode $yn
 place $nmos XMNB2 $x_mirror $yn
 vwire metal2 $riser_nbias $track_nbias $y_gates
@@ -348,10 +432,83 @@ hwire metal3 $y_vss $riser_nbias $xd
 set xd [pinx $nmos_pins D $x_mirror]
 vwire metal2 $xd [piny $nmos_pins D $yn] $y_cgate
 via 2 $xd $y_cgate
-hwire metal3 $y_cgate 237.5 $xd
-vwire metal3 237.5 $y_cgate $cgate_bus 0.4
+hwire metal3 $y_cgate 285.5 $xd
+vwire metal3 285.5 $y_cgate $cgate_bus 0.4
 hwire metal3 $y_vss [pinx $nmos_pins S $x_diode] $ring_right
 stack $ring_right $y_vss 1 3
+
+# iref input: common-gate device under the diode track, its two stacked
+# diodes below it, all beside the substrate ring
+set y_input 38.0
+set y_mid1 33.0
+set y_mid2 28.0
+set y_iref 40.4
+set y_input_gate 35.5
+set y_input_vss 25.5
+set x_input_riser 300.5
+place $input_down XMIN $x_input $y_input
+place $input_up XMID1 $x_input $y_mid1
+place $nmos XMID2 $x_input $y_mid2
+set xd [pinx $input_down_pins D $x_input]
+vwire metal2 $xd [piny $input_down_pins D $y_input] $track_diode
+via 2 $xd $track_diode
+set xs [pinx $input_down_pins S $x_input]
+vwire metal2 $xs [piny $input_down_pins S $y_input] $y_iref
+via 2 $xs $y_iref
+hwire metal3 $y_iref $xs $edge
+vwire metal2 $x_input [piny $input_up_pins G $y_mid1] [piny $input_down_pins G $y_input]
+via 2 $x_input $y_input_gate
+
+# Each diode joins its drain strip to its gate pad on metal2, on the drain
+# side only, so the source strip keeps its spacing to the pad.
+foreach {cell_pins y} [list $input_up_pins $y_mid1 $nmos_pins $y_mid2] {
+    set xd [pinx $cell_pins D $x_input]
+    set yg [piny $cell_pins G $y]
+    rect metal2 [expr {$xd - 0.1}] [expr {$yg - 0.425}] [expr {$x_input + 0.15}] [expr {$yg + 0.145}]
+}
+vwire metal2 [pinx $input_up_pins S $x_input] [piny $input_up_pins S $y_mid1] [piny $nmos_pins G $y_mid2]
+set xs [pinx $nmos_pins S $x_input]
+vwire metal2 $xs [piny $nmos_pins S $y_mid2] $y_input_vss
+via 2 $xs $y_input_vss
+hwire metal3 $y_input_vss $xs $ring_right
+stack $ring_right $y_input_vss 1 3
+
+# feed from a copy of the cascode bias, beside its diode
+set xf 275.0
+set yf 62.0
+place $feed XMIP $xf $yf
+set x_feed [pinx $feed_pins D $xf]
+vwire metal2 $x_feed [piny $feed_pins D $yf] $y_input_gate
+via 2 $x_feed $y_input_gate
+set xs [pinx $feed_pins S $xf]
+vwire metal2 $xs [piny $feed_pins S $yf] $tap_middle
+via 1 $xs $tap_middle
+set y [expr {$yf + 1.0}]
+vwire metal2 $xf [piny $feed_pins G $yf] $y 0.2
+via 2 $xf $y
+hwire metal3 $y $xf 285.5
+
+# Start-up device along the bottom of the filter well. Its gate strip runs
+# down to the substrate ring on metal1, so vss never crosses the gate line.
+set x_start_up 161.0
+set y_start_up 1.2
+set y_start_feed 2.0
+place $start XMIS $x_start_up $y_start_up
+set xs [pinx $start_pins D $x_start_up]
+vwire metal2 $xs [piny $start_pins D $y_start_up] 11.0 0.2
+via 1 $xs 11.0
+set xd [pinx $start_pins S $x_start_up]
+foreach x [list $xs $xd] {
+    strip $x [piny $start_pins S $y_start_up] 0.3
+}
+vwire metal2 $xd [piny $start_pins S $y_start_up] $y_start_feed 0.2
+via 2 $xd $y_start_feed
+hwire metal3 $y_start_feed $xd $x_input_riser
+via 2 $x_input_riser $y_start_feed
+vwire metal2 $x_input_riser $y_start_feed $y_input_gate
+via 2 $x_input_riser $y_input_gate
+hwire metal3 $y_input_gate $x_feed $x_input_riser
+rect metal1 100.0 $ring_bottom 101.0 [expr {[piny $start_pins G $y_start_up] + 0.1}]
 
 # substrate ring on vss
 tap p [expr {$ring_left - 0.15}] [expr {$ring_bottom - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_bottom + 0.15}]
@@ -360,14 +517,16 @@ tap p [expr {$ring_left - 0.15}] [expr {$ring_bottom - 0.15}] [expr {$ring_left 
 tap p [expr {$ring_right - 0.15}] [expr {$ring_bottom - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_top + 0.15}]
 
 # ports, in the schematic's order
-pin iref metal3 $edge $track_iref 1
+pin iref metal3 $edge $y_iref 1
 pin charge_h metal2 $x_charge_h $top_edge 2
 pin charge_hb metal2 $x_charge_hb $top_edge 3
-pin vstart metal2 [expr {$x_start - [lindex [dict get $switch_pins S] 0]}] $top_edge 4
-pin vramp metal2 [expr {$x_ramp - [lindex [dict get $switch_pins S] 0]}] $top_edge 5
-pin icomp metal3 $edge $track_icomp 6
-pin vdda metal2 $spine_right 30.0 7
-pin vss metal3 256.0 $y_vss 8
+pin bypass_h metal2 $pin_left $y_bypass_h 4
+pin bypass_hb metal2 $pin_left $y_bypass_hb 5
+pin vstart metal2 [expr {$x_start - [lindex [dict get $switch_pins S] 0]}] $top_edge 6
+pin vramp metal2 [expr {$x_ramp - [lindex [dict get $switch_pins S] 0]}] $top_edge 7
+pin icomp metal3 $edge $track_icomp 8
+pin vdda metal2 $spine_right 30.0 9
+pin vss metal3 [expr {$ring_right - 2.5}] $y_vss 10
 
 save ramp
 writeall force
