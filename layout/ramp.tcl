@@ -152,6 +152,7 @@ set spine_left 45.5
 set spine_right 267.0
 set riser_diode 264.5
 set riser_nbias 287.5
+set x_input 294.0
 set edge 306.9
 set pin_left -1.5
 set ring_left -0.9
@@ -276,7 +277,6 @@ foreach x [list $spine_left $spine_right] {
 }
 
 # tracks between the rows, under the source row and over the cascodes
-set x_input 294.0
 hwire metal3 $track_source [lindex $column(4) 1] [lindex $column(5) 1]
 hwire metal3 $track_sref [lindex $column(3) 1] [lindex $column(6) 1]
 hwire metal3 $track_nbias [lindex $column(1) 1] $riser_nbias
@@ -324,11 +324,12 @@ vwire metal2 $xd [piny $bypass_pins D $y_bypass] 3.0 0.2
 via 2 $xd 3.0
 set xs [pinx $bypass_pins S $x_switch]
 set xds [pinx $bypass_dummy_pins S $x_dummy]
+set y [piny $bypass_pins S $y_bypass]
 foreach x [list $xd $xs [pinx $bypass_dummy_pins D $x_dummy] $xds] {
-    strip $x [piny $bypass_pins S $y_bypass] -0.3
+    strip $x $y -0.3
 }
 foreach x [list $xs [pinx $bypass_dummy_pins D $x_dummy] $xds] {
-    vwire metal2 $x [piny $bypass_pins S $y_bypass] $y_shunt 0.2
+    vwire metal2 $x $y $y_shunt 0.2
 }
 hwire metal2 $y_shunt $xs $xds
 via 2 $xds $y_shunt
@@ -487,6 +488,7 @@ set y [expr {$yf + 1.0}]
 vwire metal2 $xf [piny $feed_pins G $yf] $y 0.2
 via 2 $xf $y
 hwire metal3 $y $xf 285.5
+hwire metal3 $y_input_gate $x_feed $x_input_riser
 
 # Start-up device along the bottom of the filter well. Its gate strip runs
 # down to the substrate ring on metal1, so vss never crosses the gate line.
@@ -494,20 +496,20 @@ set x_start_up 161.0
 set y_start_up 1.2
 set y_start_feed 2.0
 place $start XMIS $x_start_up $y_start_up
-set xs [pinx $start_pins D $x_start_up]
-vwire metal2 $xs [piny $start_pins D $y_start_up] 11.0 0.2
-via 1 $xs 11.0
-set xd [pinx $start_pins S $x_start_up]
-foreach x [list $xs $xd] {
-    strip $x [piny $start_pins S $y_start_up] 0.3
+set y [piny $start_pins D $y_start_up]
+set x_supply [pinx $start_pins D $x_start_up]
+set x_out [pinx $start_pins S $x_start_up]
+foreach x [list $x_supply $x_out] {
+    strip $x $y 0.3
 }
-vwire metal2 $xd [piny $start_pins S $y_start_up] $y_start_feed 0.2
-via 2 $xd $y_start_feed
-hwire metal3 $y_start_feed $xd $x_input_riser
+vwire metal2 $x_supply $y 11.0 0.2
+via 1 $x_supply 11.0
+vwire metal2 $x_out $y $y_start_feed 0.2
+via 2 $x_out $y_start_feed
+hwire metal3 $y_start_feed $x_out $x_input_riser
 via 2 $x_input_riser $y_start_feed
 vwire metal2 $x_input_riser $y_start_feed $y_input_gate
 via 2 $x_input_riser $y_input_gate
-hwire metal3 $y_input_gate $x_feed $x_input_riser
 rect metal1 100.0 $ring_bottom 101.0 [expr {[piny $start_pins G $y_start_up] + 0.1}]
 
 # substrate ring on vss

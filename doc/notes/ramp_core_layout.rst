@@ -56,6 +56,7 @@ n-well or the vdda plate between the wells everywhere. Magic puts about
 cascode gates get the same on cgate), so it comes from the device gates
 rather than from the wiring. Taking it out of the netlist moves ripple_pct by
 0.01 %.
+With the ramp unit drawn as two halves, the line has 8.3 fF to vss.
 
 First DRC run
 -------------
@@ -77,6 +78,7 @@ project.
 
 These figures were taken with the comparator that the converter first
 had, whose input capacitance hardly moves along the ramp. With the present
-comparator the extracted ramp INL is 1.56 mV at typical, 1.45 mV at slow
-and 1.29 mV at fast, most of it from the comparator's input (see the note
-on the comparator's offset, pedestal and delay).
+comparator and the core redrawn with split source units, the extracted ramp
+INL is 1.56 mV at typical, 1.50 mV at slow and 1.30 mV at fast (1.58, 1.51
+and 1.32 mV on the schematic), most of it from the comparator's input (see
+the note on the comparator's offset, pedestal and delay).

@@ -189,12 +189,17 @@ transient one, and on any missing or garbled output.
 
 The ramp core is drawn by `layout/ramp.tcl`, a Magic script that places
 the kit's generated devices and draws straight wires between them. The
-five 20/20 source units sit in one row with a dummy at each end and the
-reference and ramp units in the middle, and the cascodes sit in a row
-above in the same order. The gate line runs over the n-well on vdda, the
-four rhigh segments of the filter lie in their own n-well on vdda, and the
-filter capacitor's top plate is on the gate line. A substrate ring on vss
-surrounds the block (260.6 by 78.5 um).
+source row holds, from left to right, a dummy, the cascode-bias unit, a
+comparator-bias unit, the reference (A) and ramp (B) units as 10/20 halves
+in the order A B B A, the second comparator-bias unit and a dummy. The
+cascodes sit in a row above, the reference and ramp cascodes over the first
+A and B halves. The gate line runs over the n-well on vdda. The four rhigh
+segments of the filter lie in their own n-well on vdda below the source
+row, with the bypass pair at their left end, where the diode and gate ends
+of the filter meet, and the 0.3/200 start-up device along the bottom. The
+iref input stage sits at the right edge below the cascode-bias mirror,
+outside the wells and within 20 um of the substrate ring on vss that
+surrounds the block (308.8 by 80.0 um).
 
 ![ramp core](doc/ramp_core.png)
 
@@ -269,7 +274,7 @@ specification, because a straight line with no bow already scores 0.28 to
 caught: the swapped sample phases by span_bottom_high, the comparator's
 ramp-side input drawn 31.2 um wide for 21.2 um by model_inl (2.97 mV at
 typical), the comparator synchroniser counted as one cycle by logic_bench
-(17 failures), and the ramp unit's gate on the iref track by the ramp
+(17 failures), and the ramp halves' gates on the diode track by the ramp
 core's LVS. The ramp core itself passes
 `signoff run signoff/ramp_core.toml` with no DRC error, an LVS match and
 its ramp_inl row at every corner, and the project's LU.b and wide-metal
