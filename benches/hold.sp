@@ -53,7 +53,7 @@ RCHARGE charge_src charge_in 100
 
 * one converter with its bench surroundings and interface cells
 .subckt hold_copy vin_src sample_in reset_in charge_in comp vdda vddd
-XIREF iref iref_sink
+XIREF iref iref iref_sink
 XVSTART vstart vstart_source
 RIN vin_src vin 1k
 XINVS1 sample_y sample_in vddd 0 sg13g2_inv_1
@@ -62,7 +62,8 @@ XINVR1 reset_y reset_in vddd 0 sg13g2_inv_1
 XINVR2 reset_a reset_y vddd 0 sg13g2_inv_1
 XINVC1 charge_y charge_in vddd 0 sg13g2_inv_1
 XINVC2 charge_a charge_y vddd 0 sg13g2_inv_1
-XADC vin iref vstart sample_a reset_a charge_a comp vdda vddd 0 cerslope
+* The bias filter bypass stays open, as in every frame after the first.
+XADC vin iref vstart sample_a reset_a charge_a 0 comp vdda vddd 0 cerslope
 XCOMPBUF comp_b comp vddd 0 sg13g2_buf_1
 .ends hold_copy
 

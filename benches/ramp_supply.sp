@@ -3,19 +3,18 @@
 .include $ROOT/circuits/ramp_reset.sp
 .include $ROOT/circuits/comparator.sp
 .include $ROOT/circuits/level_down.sp
+.include $ROOT/benches/sources.sp
 
 * one ramp with its bench loads
-* iref sinks 0.9375 uA with 1 GOhm and 0.5 pF across it, vstart is 0.3 V
-* behind 100 Ohm and the comparator holds 1.6 V on its other input.
-.subckt ramp_copy vramp inn reset_h charge_h charge_hb vdda vddd
-IREF iref 0 0.9375u
-RREF iref 0 1G
-CREF iref 0 0.5p
-VSTART vstart_source 0 0.3
-RSTART vstart_source vstart 100
+* The filter bypass is open and the comparator holds 1.6 V on its other
+* input. Every copy's iref sink returns to the pin voltage of the copy on
+* the corner's own supply, so the 3.0 and 3.6 V copies see their pins move.
+.subckt ramp_copy vramp inn reset_h charge_h charge_hb vdda vddd iref reference
+XSINK iref reference iref_sink
+XSTART vstart vstart_source
 VHOLD hold_source 0 1.6
 RHOLD hold_source hold 1k
-XRAMP iref charge_h charge_hb vstart vramp icomp vdda 0 ramp
+XRAMP iref charge_h charge_hb 0 vdda vstart vramp icomp vdda 0 ramp
 XRESET vramp vstart reset_h 0 ramp_reset
 XCOMP hold inn icomp comp_h vdda 0 comparator
 XDOWN comp_h comp vddd 0 level_down
@@ -34,7 +33,7 @@ VCHARGE30 charge30_source 0 PWL(0 0 250n 0 251n 3.0)
 RCHARGE30 charge30_source charge30 1k
 VCHARGEB30 chargeb30_source 0 PWL(0 3.0 250n 3.0 251n 0)
 RCHARGEB30 chargeb30_source chargeb30 1k
-X30 vramp30 vramp30 reset30 charge30 chargeb30 vdda30 vddd ramp_copy
+X30 vramp30 vramp30 reset30 charge30 chargeb30 vdda30 vddd iref30 irefr ramp_copy
 
 * ramp on 3.6 V
 VDDA36 vdda36 0 3.6
@@ -44,7 +43,7 @@ VCHARGE36 charge36_source 0 PWL(0 0 250n 0 251n 3.6)
 RCHARGE36 charge36_source charge36 1k
 VCHARGEB36 chargeb36_source 0 PWL(0 3.6 250n 3.6 251n 0)
 RCHARGEB36 chargeb36_source chargeb36 1k
-X36 vramp36 vramp36 reset36 charge36 chargeb36 vdda36 vddd ramp_copy
+X36 vramp36 vramp36 reset36 charge36 chargeb36 vdda36 vddd iref36 irefr ramp_copy
 
 * ripple copy, charging into 0.9 V
 * The comparator input is held by its own source, so the ramp current is
@@ -55,7 +54,7 @@ RCHARGER vddar charger 1k
 RCHARGEBR 0 chargebr 1k
 VRAMPR vrampr 0 0.9
 VINNR innr 0 0.9
-XR vrampr innr 0 charger chargebr vddar vddd ramp_copy
+XR vrampr innr 0 charger chargebr vddar vddd irefr irefr ramp_copy
 
 .control
 set num_threads=1
