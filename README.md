@@ -139,7 +139,7 @@ if-condition reads as false and stays hidden there.
 
 | block | file | job |
 |---|---|---|
-| th | `circuits/th.sp` | transmission gate into 2 pF of cap_cmim |
+| th | `circuits/th.sp` | T-switch into 2 pF of cap_cmim: the hold-side transmission gate on sample, an input-side one that opens at the charge edge, and an NMOS shunt that holds the middle node on vstart while charge is high |
 | ramp | `circuits/ramp.sp` | cascode mirror of 20/20 units from iref, cascode bias branch, gate-line filter to vdda, steering pair, 1.875 uA comparator bias leg; drawn in `layout/ramp.tcl` |
 | ramp_reset | `circuits/ramp_reset.sp` | 16 cap_cmim units and the NMOS reset switch to vstart |
 | comparator | `circuits/comparator.sp` | 22/2 PMOS input pair on a long NMOS mirror, NMOS common-source second stage, low-threshold output inverter, with a diode across each gain node and a built-in pedestal of about 5 mV |
@@ -271,7 +271,7 @@ configuration bounds it too (signoff's goals read only row figures).
 model_agreement_close holds the model to 0.15 LSB, tighter than the
 specification, because a straight line with no bow already scores 0.28 to
 0.33 LSB against the transistor ramp. The four planted faults are all
-caught: the swapped sample phases by span_bottom_high, the comparator's
+caught: the swapped sample phases by hold_droop, the comparator's
 ramp-side input drawn 31.2 um wide for 21.2 um by model_inl (2.97 mV at
 typical), the comparator synchroniser counted as one cycle by logic_bench
 (17 failures), and the ramp halves' gates on the diode track by the ramp
