@@ -26,6 +26,7 @@ XWSH sample_h vss cparasitic c=5f
 XWSHB sample_hb vss cparasitic c=5f
 XWRST reset_h vss cparasitic c=10f
 XWRSTB reset_hb vss cparasitic c=2f
+XWCH charge_h vss cparasitic c=10f
 XWBYP bypass_h vss cparasitic c=2f
 XWBYPB bypass_hb vss cparasitic c=5f
 
