@@ -14,8 +14,14 @@ before. The plan for the model, the control's reset test and flow, and
 the last two faults was read before they were built, with one-thread runs
 of the model's block decks on the extracted core, a few fault variants at
 slow, and Icarus runs of the reset test on the RTL and on the gate
-netlist (V1 to V11). Each finding below holds for the plan as it was
-written.
+netlist (V1 to V11). With every row met, the built converter was read as
+at a design review, with short single-corner runs of what the benches
+idealise (W1 to W11), and the plan for its surroundings and calibration
+was read by calculation (X1 to X8, of which X3, X4 and X7 concern the
+surroundings). The concrete plan for the surroundings (frame, filter
+bypass, iref input, T-switch, comparator input) was then read once more
+before it was built, with short single-corner runs of trial copies
+(Y1 to Y6). Each finding below holds for the plan as it was written.
 The table gives the failing case, its severity, what was changed, and the
 test or run that covers it now. Rows marked as not run yet stay on the
 pending list (``signoff/pending``).
@@ -130,15 +136,16 @@ pending list (``signoff/pending``).
        gate stayed open through the ramp (sample_h and sample_hb swapped)
        passed every row, and no bench measured droop or hold.
      - serious
-     - The convert bench applies each input at cycle 0 of its frame and
+     - The convert bench applies each input as its sample phase begins and
        steps vin to the far end of the span when the ramp starts, so the
        code rows judge the hold.
      - Rows ``typ_code_045``, ``typ_code_090``, ``typ_code_135``,
        ``code_mid``, ``zero_030`` and ``top_150``. A convert run at typical
        on a copy with the two gates swapped read 254 for 0.45 V and 2 for
        0.9 V, so four code rows failed. The same swap is the planted fault
-       ``fault_circuit``, which fails ``span_bottom_high``. Droop at 125 C
-       is judged only through ``code_mid`` at the fast corner.
+       ``fault_circuit``, which now fails ``hold_droop`` (it failed
+       ``span_bottom_high`` before the hold bench). Droop at 125 C
+       is judged through ``hold_droop`` and ``code_mid`` at the fast corner.
    * - T1
      - The 0.5/0.5 NMOS mirror load let the comparator's trip move by
        -28.5 to +38.5 mV over 16 samples at typical. A negative offset
@@ -363,3 +370,169 @@ pending list (``signoff/pending``).
      - The model bench avoids per-point runs, and the flow runs on two
        cores with the stock platform's Liberty files.
      - CI run time, bench ``flow``.
+   * - W1
+     - While the ramp was below the held input, the comparator's
+       ramp-side input sat in deep triode (node first 29 mV below the
+       tail at typical) and left triode between 1.0 and 1.4 V. Its gate
+       capacitance step bent the ramp by 1.56 mV at typical and 2.20 mV
+       at ff, 3.6 V, -40 C.
+     - serious
+     - The ramp drives the diode side of the comparator's load, which
+       sinks the whole tail current well below the ramp device's drain
+       limit, and a second inverter keeps the output sense.
+     - Rows ``ramp_inl_budget`` (1.0 mV) and ``ramp_inl`` at every
+       corner; ``ramp_inl.ramp_input_vsd_min_v`` printed; the crossing
+       ff, 3.6 V, -40 C in ``doc/crossings.rst``.
+   * - W2
+     - After a supply ramp the ramp current took 157 us at typical (218
+       slow, 100 fast) to settle to 0.1 % through the 25 us filter.
+     - serious
+     - A bypass switch across the filter, closed from reset through the
+       first frame by the control's new ``bypass`` output, which also
+       drops the first frame's result.
+     - Row ``startup_error_pct`` (bench ``startup``) at every corner; RTL
+       cases ``first_frame_dropped`` and ``after_reset_fall_j77``; row
+       ``logic_reset`` with ``bypass`` on the RTL and the gate netlist.
+   * - W3
+     - The iref pin was the mirror's diode and followed vdda, so a plain
+       2/4 NMOS mirror sink moved ramp_supply to 1.35 / 1.43 / 1.09 %.
+     - serious
+     - A common-gate NMOS input holds the pin near 0.72 V (typical), its
+       gate on stacked diodes fed from the cascode bias and a start-up
+       device from vdda.
+     - Row ``ramp_supply`` with the bench's 50 MOhm on iref at every
+       corner; the transistor-sink run in the datasheet.
+   * - W4
+     - With vstart behind 1 kOhm at ss, 3.0 V, 125 C the ramp started
+       6.3 mV high and 0.30 V read 0 in all 16 samples.
+     - serious
+     - Sample and reset take the two cycles after charge edge 281 and
+       the first three of the next frame (250 ns), and every bench drives
+       vstart from 0.3 V behind 1 kOhm.
+     - Rows ``span_bottom``, ``span_bottom_high``, ``zero_030`` at every
+       corner; the span run at ss, 3.0 V, 125 C in
+       ``doc/crossings.rst``.
+   * - W5
+     - The untrimmed span top at slow holds only for iref within about
+       0.2 %.
+     - serious
+     - Not mended here. The datasheet gives the iref accuracy that the
+       untrimmed top needs, and the case stays on the pending list as
+       ``iref_tolerance`` until the slope calibration closes it.
+     - Pending row ``iref_tolerance``.
+   * - W6
+     - vin at vdda during hold moved a held 0.3 V by 1.96 mV at fast,
+       and vin at -0.3 V collapsed the hold.
+     - serious
+     - A T-switch with its middle node on vstart during charge. The
+       input-side gate follows charge (see Y5).
+     - Row ``hold_droop`` (bench ``hold``) at every corner, and
+       ``fault_circuit`` on that row.
+   * - W7
+     - 50 mVpp of 1 MHz ripple shifted the mean ramp current by up to
+       0.22 % with 2 pF on the old pin.
+     - minor
+     - The pin is now held by the common-gate input. The shift is
+       -0.002 % with 1 pF and -0.011 % with 100 pF.
+     - Datasheet, iref pin table (one-off runs of the schematic ramp).
+   * - W8
+     - The reference and ramp units were single adjacent devices, so a
+       gradient went straight into their ratio.
+     - minor
+     - Each is two 10/20 halves in common centroid A B B A, in the
+       schematic and the layout.
+     - LVS of the ramp core (``signoff/ramp_core.toml``).
+   * - W9
+     - The filter comment gave 2.7 MOhm and wRC near 50.
+     - minor
+     - The comment gives 3.24 MOhm, about 7.1 pF on the line and wRC
+       about 140 at 1 MHz, as measured on the schematic (not 160).
+     - Read in ``circuits/ramp.sp``.
+   * - W10
+     - make typ exited 0 while a row failed, the README's results table
+       stood 225 lines down, its diagram gave 9.9 pF, and there was no
+       licence.
+     - minor
+     - pipefail in make typ, the results table after the diagram, 9.8 pF,
+       the rows under their configuration names, a list of the notes, and
+       an Apache-2.0 LICENSE.
+     - Read in ``Makefile`` and ``README.md``.
+   * - W11
+     - The convert bench's time-out was 12 minutes against about 6.5
+       minutes quiet at typical.
+     - minor
+     - The time-out is set from a timing at the slowest corner.
+     - CI run time.
+   * - X3
+     - The bottom of the span loses margin at fast with 1 kOhm behind
+       vstart and a T-switch of doubled devices.
+     - serious
+     - The hold-side switch is kept as it was, the T-switch's resistance
+       is paid for by the five-cycle sample phase, and the bottom is
+       budgeted in mV at each corner.
+     - ``doc/bottom_budget.rst``; rows ``span_bottom`` and
+       ``span_bottom_high``.
+   * - X4
+     - A pin stage biased from the ramp's own current can start with no
+       current while a real sink pulls the pin to 0 V.
+     - serious
+     - The stage's bias has a start-up device from vdda (0.3/200 PMOS
+       with its gate on vss).
+     - Row ``startup_error_pct``, whose bench starts from every node at
+       0 V with a transistor sink, against a converter started from its
+       operating point.
+   * - X7
+     - A T-switch whose middle node is shunted while the hold-side switch
+       is still on disturbs the held charge.
+     - minor
+     - The shunt closes on charge, one cycle after the hold instant.
+     - Row ``hold_droop``.
+   * - Y1
+     - With the inputs swapped as planned and the second stage unchanged,
+       the output inverter conducted before the decision: 31.2 uA at tt,
+       33.2 uA at ff, 3.6 V, 125 C, against 25 uA.
+     - serious
+     - COMP_Y1_FIX
+     - Row ``comp_current`` (before and after the decision) at every
+       corner.
+   * - Y2
+     - The bypass switch's turn-off moved the ramp current by 0.10 % at
+       tt and 0.13 % at ff, and the draft startup bench cancelled it by
+       switching its reference copy's bypass too.
+     - serious
+     - A long 0.3/2 switch with a 0.3/1 dummy on bypass_h (step at most
+       0.014 %), and the reference copy's bypass held open.
+     - Row ``startup_error_pct``.
+   * - Y3
+     - At 0.5 to 0.7 V a 2/4 sink has 19 to 30 MOhm, and with a bias fed
+       from vdda alone the pin moved 56 to 62 mV over supply, so a real
+       sink changed the ramp by 0.22 to 0.31 %.
+     - serious
+     - The common-gate bias is fed from the cascode-bias diode, and the
+       pin moves 19 to 21 mV from 3.0 to 3.6 V.
+     - The transistor-sink run of ramp_supply in the datasheet (0.34 %
+       at most); row ``ramp_supply`` with the bench's 50 MOhm.
+   * - Y4
+     - A bench return at one typical pin voltage put a DC iref error of
+       -0.18 to +0.29 % on the other corners.
+     - serious
+     - The bench's 50 MOhm returns to a source held at the pin's own
+       operating point at each corner and sample.
+     - ``benches/sources.sp``, used by every bench.
+   * - Y5
+     - The T-switch with both gates on sample let the middle node float
+       at the hold instant, so the held 0.30 V fell 2.2 mV at fast
+       instead of 1.6 mV.
+     - minor
+     - The input-side gate follows charge, so the hold-side switch still
+       opens against vin.
+     - Pedestal runs of ``hold`` in ``doc/bottom_budget.rst``; rows
+       ``span_bottom`` and ``span_bottom_high``.
+   * - Y6
+     - The leakage test with the diode side at vdda measures a bias that
+       never occurs.
+     - minor
+     - Kept as the worse of two cases (diode side at vdda and 2 V
+       below), because the limit must hold with volts across the
+       channel; 7.5 pA at fast.
+     - Row ``bypass_leak``.
