@@ -61,10 +61,14 @@ set ramp_plot = $curplot
 let half = v(vdda)[0] / 2
 set half = "$&half"
 
-* comparator supply before the first trip, with every output high
+* comparator supply before the first trip, with every output high, and
+* after the last one, with every output low
 let supply = 1
 meas tran supply avg i(Vdda) from=100n to=400n
-let comp_ua = -supply / 5 * 1e6
+let comp_ua_before = -supply / 5 * 1e6
+let supply_after = 1
+meas tran supply_after avg i(Vdda) from=13.45u to=13.85u
+let comp_ua_after = -supply_after / 5 * 1e6
 
 let delays = vector(5)
 let offsets = vector(5)
@@ -109,7 +113,12 @@ foreach point 032 060 090 120 148
   let index = index + 1
 end
 
-if failed > 0 or supply > 0
+* A failed meas keeps the 1 set above, so a positive supply means no figure.
+if supply > 0 or supply_after > 0
+  echo "error: no supply current before the first trip or after the last"
+  let failed = failed + 1
+end
+if failed > 0
   quit 1
 end
 
@@ -127,6 +136,9 @@ foreach point 032 060 090 120 148
   let index = index + 1
 end
 echo "offset_mv = $&worst"
-echo "comp_ua = $&comp_ua"
+echo "comp_ua = $&comp_ua_before"
+echo "comp_ua = $&comp_ua_after"
+echo "comp_ua_before = $&comp_ua_before"
+echo "comp_ua_after = $&comp_ua_after"
 .endc
 .end

@@ -44,7 +44,7 @@ XWRST reset_h 0 cparasitic c=10f
 
 .control
 set num_threads=1
-save vramp vstart
+save vramp vstart xcomp.tail xcomp.mirror
 tran 1n 14.75u 0 10n
 
 * reset settling to 0.1 LSB and the step left by release and charge
@@ -59,6 +59,19 @@ let start_step_mv = (vramp_start - vramp_reset) * 1000
 echo "reset_settle_ns = $&reset_settle_ns"
 echo "reset_error_mv = $&reset_error_mv"
 echo "start_step_mv = $&start_step_mv"
+
+* least source-drain voltage of the comparator's ramp-side input device
+* over the fit window
+* The window is a mask, not two crossings, because a ramp that starts a
+* little above 0.3 V never crosses it.
+let in_window = (time ge 250n) and (v(vramp) ge 0.3) and (v(vramp) le 1.5)
+if vecmax(in_window) < 1
+  echo "error: no charge-phase sample of vramp inside the fit window"
+  quit 1
+end
+let ramp_input_vsd = v(xcomp.tail) - v(xcomp.mirror)
+let ramp_input_vsd_min_v = vecmin(ramp_input_vsd + 100 * (1 - in_window))
+echo "ramp_input_vsd_min_v = $&ramp_input_vsd_min_v"
 
 * charge phase for the post script
 let cut-tstart = 250n

@@ -21,7 +21,7 @@ FIGURES = {
     "ramp_inl": ["inl_mv", "ramp_gain", "c_ramp_pf", "reset_settle_ns", "start_step_mv"],
     "ramp_supply": ["slope_change_pct", "ripple_pct", "comp_ripple_pct"],
     "comp_delay": [f"delay_{point}_ns" for point in POINTS] + [f"offset_{point}_mv" for point in POINTS]
-    + ["comp_ua"],
+    + ["comp_ua_before", "comp_ua_after"],
     "level_shift": ["up_rise_ns", "up_fall_ns", "down_rise_ns", "down_fall_ns", "up_static_na"],
     "convert": ["code_030", "code_045", "code_090", "code_135", "code_150"],
     "ripple": ["code_0", "code_1", "code_2", "code_3", "code_move_lsb"],

@@ -23,32 +23,38 @@ XMT4 tail pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
 XMT5 tail pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
 
 * input pair
-* Bulks go to vdda, not to the tail, which keeps the pair saturated above
-* the NMOS load down to 0.3 V at 125 C.
-* 44 um2 a side for 0.96 mV of pair offset sigma.
-* XM2 is 3.6 % narrower. With the step that XM5 puts on the first node this
-* sets a pedestal of about 5 mV that stays within 1 mV over corners and
-* temperature.
-XM1 mirror inp tail vdda sg13_hv_pmos w=22u l=2u ng=4
-XM2 first inn tail vdda sg13_hv_pmos w=21.2u l=2u ng=4
+* The ramp drives the diode side of the load. Its drain then sits on a
+* low-impedance node below 1.1 V, so the device stays saturated from 0.3 V
+* up while it carries the whole tail current, and its gate capacitance on
+* vramp does not step. Bulks on vdda add body effect at low common mode,
+* which gives the pair more drain headroom.
+* 44 um2 a side for 0.68 mV of threshold sigma. The pair is kept at that
+* size because the hold device's gate charge and its overlap to the first
+* node lift a 2 pF hold by about 6.5 mV as the ramp nears the trip, and
+* that grows with the device's area. W/L of 44 puts it near weak inversion.
+XM1 mirror inn tail vdda sg13_hv_pmos w=44u l=1u ng=4
+* The pedestal comes from this device. Being 0.15 um longer raises its
+* threshold, a term that falls with temperature. Being 7.5 % narrower than
+* its W/L would be adds a term that grows with temperature.
+XM2 first inp tail vdda sg13_hv_pmos w=46.8u l=1.15u ng=4
 
 * mirror load
-* The load's share of the offset falls with its length, not its area, so it
-* is long. W/L of 0.25 keeps the mirror node low enough for the pair at 0.3 V.
-XM3 mirror mirror vss vss sg13_hv_nmos w=2.5u l=10u ng=1
-XM4 first mirror vss vss sg13_hv_nmos w=2.5u l=10u ng=1
+* W/L of 1 sinks the whole tail current at about 1 V, which keeps the ramp
+* device saturated at 0.3 V. 100 um2 a side for 0.7 mV of threshold sigma.
+XM3 mirror mirror vss vss sg13_hv_nmos w=10u l=10u ng=1
+XM4 first mirror vss vss sg13_hv_nmos w=10u l=10u ng=1
 
 * first stage gain limit
-* A diode on each side holds the first stage gain near 13. A higher gain
-* slows the first node more than it helps the matching of the later devices.
-XMD3 mirror mirror vss vss sg13_hv_nmos w=0.4u l=5.5u ng=1
-XMD4 first first vss vss sg13_hv_nmos w=0.4u l=5.5u ng=1
+* 208 kOhm between the two load nodes holds the gain near 8. A resistor adds
+* no mismatch and no gate capacitance, and rppd drifts too little to move
+* the pedestal.
+XRG first mirror vss rppd w=0.5u l=400u
 
 * second stage
-* XM5 runs above the current density of the load, so the first node sits
-* about 110 mV below the mirror node at the trip. The temperature drift of
-* that step cancels the drift of the pair's width ratio.
-XM5 second first vss vss sg13_hv_nmos w=1.9u l=2.2u ng=1
+* XM5 sets the first node about 30 mV below the mirror node at the trip.
+* That step lowers the trip point by a term that grows with temperature,
+* which balances the drift of the two pair terms.
+XM5 second first vss vss sg13_hv_nmos w=4.5u l=2u ng=1
 * units of the tail, so the current ratio holds over supply and process
 XML1 second pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
 XML2 second pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
@@ -57,17 +63,23 @@ XML4 second pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
 XML5 second pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
 
 * second stage gain limit
-* The diode holds the second stage gain near 6, so the node follows the
-* first stage near the trip instead of starting each decision at ground.
-* It conducts about 1 uA at the trip.
-XMLN second second vss vss sg13_hv_nmos w=0.3u l=1.5u ng=1
+* The diode holds the gain near 6 at the trip. Its current is capped by
+* three ibias units (5.6 uA), so while the ramp is below the hold the node
+* goes to vdda instead of sitting on the diode, and the inverter behind it
+* draws no current.
+XMLN second second limit vss sg13_hv_nmos w=0.6u l=1.5u ng=1
+XMLS1 limit ibias vss vss sg13_hv_nmos w=2u l=2u ng=1
+XMLS2 limit ibias vss vss sg13_hv_nmos w=2u l=2u ng=1
+XMLS3 limit ibias vss vss sg13_hv_nmos w=2u l=2u ng=1
 
-* output inverter
-* A strong NMOS and a weak PMOS put the threshold near 0.85 V. There it
-* moves little with the supply and tracks the threshold of XMLN, so the
-* current that XMLN takes at the trip, and with it the pedestal, holds
-* over supply, process and temperature.
-XMI1 out second vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1
-XMI2 out second vdda vdda sg13_hv_pmos w=0.3u l=1u ng=1
+* inverter
+* A strong NMOS and a weak PMOS put the threshold near 0.85 V, inside the
+* range where XMLN conducts less than the cap.
+XMI1 third second vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1
+XMI2 third second vdda vdda sg13_hv_pmos w=0.3u l=1u ng=1
+
+* output inverter, restores the sense (out high while inn is below inp)
+XMO1 out third vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMO2 out third vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1
 
 .ends comparator

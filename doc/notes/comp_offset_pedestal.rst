@@ -1,6 +1,8 @@
 Comparator offset, pedestal and delay
 =====================================
 
+This note covers the comparator as it was before the ramp moved to the diode side of the load. The present one is described in Comparator with the ramp on the diode side.
+
 The comparator is a PMOS pair on a long NMOS mirror, an NMOS common-source second stage on PMOS tail units, and an inverter. Both gain nodes carry a weak NMOS diode, so every stage works as a linear amplifier near the trip. The figures here are from schematic simulations.
 
 Offset
