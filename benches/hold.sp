@@ -8,6 +8,12 @@
 .include $ROOT/circuits/cerslope.sp
 .include $ROOT/benches/sources.sp
 
+* The iref input stage and its start-up device carry a fraction of a uA at
+* -40 C, and in mismatch samples at slow the operating point then failed
+* and fell back to a transient one in a wrong state. 10 TOhm from every
+* node to ground lets it converge and moves no figure.
+.option rshunt=1e13
+
 * frame timing
 * tstart is the edge that begins cycle 286. Sample and reset are high for
 * cycles 286 to 2, cycle 3 is idle and charge runs from cycle 4 to 285.

@@ -12,6 +12,12 @@
 .include $ROOT/circuits/cerslope.sp
 .include $ROOT/benches/sources.sp
 
+* The iref input stage and its start-up device carry a fraction of a uA at
+* -40 C, and in mismatch samples at slow the operating point then failed
+* and fell back to a transient one in a wrong state. 10 TOhm from every
+* node to ground lets it converge and moves no figure.
+.option rshunt=1e13
+
 * frame timing
 * Clock edges fall on tstart + k tclk. Edge 0 begins cycle 286 of the frame
 * before, where charge falls and sample and reset rise. Sample and reset

@@ -16,6 +16,12 @@
 .include $ROOT/benches/sources.sp
 .include $ROOT/benches/control.sp
 
+* The iref input stage and its start-up device carry a fraction of a uA at
+* -40 C, and in mismatch samples at slow the operating point then failed
+* and fell back to a transient one in a wrong state. 10 TOhm from every
+* node to ground lets it converge and moves no figure.
+.option rshunt=1e13
+
 * timing
 * The reset synchroniser starts the first frame at the third clock edge
 * after the release. Slopes are taken from charge edge 20 to charge edge
