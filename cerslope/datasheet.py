@@ -26,8 +26,8 @@ CONVERT_CODES = ("code_030", "code_045", "code_090", "code_135", "code_150")
 CONVERT_INPUTS = {"code_030": 0.30, "code_045": 0.45, "code_090": 0.90, "code_135": 1.35, "code_150": 1.50}
 PINS = [
     ["vin", "3.3 V", "input, 0.3 to 1.5 V, from up to 1 kOhm"],
-    ["iref", "3.3 V", "reference current, 0.9375 uA drawn from the pin to ground"],
-    ["vstart", "3.3 V", "ramp start level, 0.3 V"],
+    ["iref", "3.3 V", "reference current, 0.9375 uA drawn from the pin to ground; the pin is held near 0.7 V"],
+    ["vstart", "3.3 V", "ramp start level, 0.3 V from up to 1 kOhm"],
     ["vdda, vss", "3.3 V", "analog supply, 3.0 to 3.6 V, and ground"],
     ["vddd", "1.2 V", "control supply, 1.08 to 1.32 V"],
     ["clk", "1.2 V", "conversion clock, 20 MHz"],
@@ -35,6 +35,27 @@ PINS = [
     ["code[7:0], over", "1.2 V", "nine-bit result, 0 to 281, or 511 with no crossing"],
     ["valid", "1.2 V", "one-cycle pulse when the result updates"],
 ]
+# iref pin voltage at 3.0, 3.3 and 3.6 V, one-off DC runs of the schematic ramp block
+PIN_VOLTAGE = [
+    ["typical", "0.714", "0.723", "0.733"],
+    ["slow", "0.813", "0.823", "0.833"],
+    ["fast", "0.576", "0.584", "0.593"],
+]
+# sink and pin figures, one-off runs of the schematic ramp block at each corner
+SINK_ROWS = [
+    ["slope change from 3.0 to 3.6 V with a plain 2/4 NMOS mirror sink (%)", "0.34", "0.34", "0.17"],
+    ["mean current shift, 50 mVpp at 1 MHz on vdda, 1 pF on the pin (%)", "-0.002", "-0.001", "-0.003"],
+    ["ramp current ripple, 50 mVpp at 1 MHz, 100 pF on the pin (%)", "0.27", "0.26", "0.29"],
+    ["mean current shift, 50 mVpp at 1 MHz, 100 pF on the pin (%)", "-0.011", "-0.007", "-0.011"],
+]
+# span bench, 3 sigma top lead of 16 fixed-seed samples at each corner, and the
+# iref error that it leaves room for at about 138 ns per 1 % of iref
+IREF_ROWS = [
+    ["typical", "1332", "9.6"],
+    ["slow", "91", "0.59"],
+    ["fast", "2575", "18.6"],
+]
+STARTUP_FIGURES = ("startup_error_pct", "first_frame_error_pct", "first_valid_frame", "pin_ramped_v")
 DPI = 110
 
 
@@ -65,6 +86,14 @@ def load_convert(root, corner):
     missing = [name for name in CONVERT_CODES if name not in figures]
     if missing:
         raise DatasheetError(f"convert at {corner} printed no {', '.join(missing)}")
+    return figures
+
+
+def load_startup(root, corner):
+    figures = figures_of(run_folder(root, "startup", corner), STARTUP_FIGURES)
+    missing = [name for name in STARTUP_FIGURES if name not in figures]
+    if missing:
+        raise DatasheetError(f"startup at {corner} printed no {', '.join(missing)}")
     return figures
 
 
@@ -178,7 +207,7 @@ def full_summary(path):
     return text
 
 
-def write_document(out, project, models, converts, full_text, plots):
+def write_document(out, project, models, converts, startups, full_text, plots):
     today = datetime.date.today().isoformat()
     model_rows = []
     for corner in CORNERS:
@@ -197,6 +226,10 @@ def write_document(out, project, models, converts, full_text, plots):
         model_codes = models[corner]["figures"]
         code_rows.append([corner] + [f"{converts[corner][name]:.0f} ({model_codes.get(name, float('nan')):.0f})"
                                      for name in CONVERT_CODES])
+    startup_rows = [[corner, f"{startups[corner]['pin_ramped_v']:.3f}",
+                     f"{startups[corner]['first_frame_error_pct']:.3f}",
+                     f"{startups[corner]['startup_error_pct']:.3f}",
+                     f"{startups[corner]['first_valid_frame']:.0f}"] for corner in CORNERS]
     delay_rows = []
     for corner in CORNERS:
         comparator = models[corner]["comparator"]
@@ -218,11 +251,12 @@ comparator stops the count when the ramp crosses the held input. The
 analog blocks are sg13_hv MOS on 3.0 to 3.6 V, and the control is
 sg13g2_stdcell logic on 1.08 to 1.32 V, for -40 to 125 C.
 
-Every figure on this page comes from the runs that ``make datasheet`` made
+The figures on this page come from the runs that ``make datasheet`` made
 on {today} at revision {revision(project)}: the command bench ``model`` at
 each corner (which runs the block decks of the model and the transistor
-ramp bench ramp_inl), the converter bench ``convert`` at each corner, and
-``make inl-full`` at typical. The ramp block is the capacitance extraction
+ramp bench ramp_inl), the converter benches ``convert`` and ``startup`` at
+each corner, and ``make inl-full`` at typical. The tables of the iref pin
+are the exception, and say where they come from. The ramp block is the capacitance extraction
 of the drawn core in every run, and the other blocks are schematics with
 estimated wire loads. The rows that CI judges, with their figures from
 the clean-clone CI run, are in the README's results table.
@@ -231,6 +265,56 @@ Pins
 ----
 
 {table(["pin", "domain", "meaning"], PINS)}
+
+Surroundings
+------------
+
+**Power-up.** Hold rst_n low for at least 10 us after vdda reaches its
+value. The control then closes a bypass across the ramp's 25 us gate-line
+filter through the first frame, whose result it drops, so the first valid
+pulse comes at the end of the second frame, 579 clocks (28.95 us) after
+the release. The ``startup`` bench ramps vdda from 0 V in 10 us with every
+node at 0 V and a plain 2/4 NMOS mirror sink on iref, and compares the
+ramp with that of a converter started from its operating point.
+
+{table(["corner", "iref pin (V)", "slope error, first frame (%)", "slope error, first valid frame (%)",
+        "frame of the first valid"], startup_rows)}
+
+**iref.** A common-gate input holds the pin, so the user's sink sees no
+supply. The pin's voltage comes from one-off DC runs of the schematic ramp
+block, and the sink needs its compliance down to 0.55 V (the lowest pin
+less a hand estimate of 3 sigma of mismatch). The table below comes from
+one-off runs of the schematic ramp block with the bench loads, made when
+the block was designed (the decks are not kept).
+
+{table(["corner", "pin at 3.0 V (V)", "pin at 3.3 V (V)", "pin at 3.6 V (V)"], PIN_VOLTAGE)}
+
+{table(["figure", "typical", "slow", "fast"], SINK_ROWS)}
+
+Up to 100 pF on the pin is allowed. The benches of CI load it with 1 pF
+and return 50 MOhm to the pin's own operating point. Without calibration
+the top of the span needs iref within the accuracy below, which is the
+3 sigma top lead of 16 fixed-seed samples of the span bench (schematic,
+extracted ramp core) less its 10 ns limit, at about 138 ns per 1 % of
+iref. A high iref only moves the bottom of the span by its own share, so
+the low side binds.
+
+{table(["corner", "3 sigma top lead (ns)", "iref may be low by at most (%)"], IREF_ROWS)}
+
+**vstart.** Drive it with 0.3 V from at most 1 kOhm. At each reset the
+array returns its charge to the pin, up to 9.8 pF times the ramp's top
+less 0.3 V, about 13 pC a frame, and the steering pair sends the ramp
+current of 0.94 uA into it for the six cycles outside charging, so the
+source must sink about 0.94 uA on average. The 0.94 mV that this current
+drops across 1 kOhm is part of the bottom-of-span budget
+(``doc/bottom_budget.rst``).
+
+**vin.** Drive it from at most 1 kOhm. The track-and-hold is a T-switch:
+from the charge edge to the next sample its middle node sits on vstart,
+and vin may then range from -0.3 V to vdda + 0.3 V with the hold moving by
+at most 0.003 LSB in the hold bench. In cycle 3, between the hold instant
+and the charge edge, vin must stay between 0 V and vdda. -0.3 V and
+vdda + 0.3 V are the absolute limits.
 
 Corners
 -------
@@ -251,10 +335,9 @@ that the model's block decks measured at the same corner.
         "model noise (LSB rms)", "C on vramp at 0.9 V (pF)"], model_rows)}
 
 The specification holds the ramp INL to 2.3 mV and the model's agreement
-to 0.25 LSB. Most of the bow comes from the capacitance on vramp, which
-falls by about 1 % between 0.9 and 1.3 V as the comparator's ramp-side
-input device leaves triode. The ramp current itself is flat to about
-10 ppm over the span.
+to 0.25 LSB. The comparator's ramp-side input drives the diode side of its
+load, so it stays saturated over the whole ramp and its gate capacitance
+on vramp is flat.
 
 Transfer
 --------
@@ -262,9 +345,8 @@ Transfer
 The codes are the whole converter on transistors with the control's RTL
 in d_cosim (points), and the model's transfer (lines). In parentheses in
 the table is the model's code for the same input. The model's codes leave
-out the comparator's kick onto the floating hold during its decision,
-which moves the trip by up to 7.6 mV at 1.5 V at typical, mostly as a gain
-error.
+out the comparator's kick onto the floating hold as the ramp nears it,
+which lifts a held input by about 6.5 to 7.5 mV, mostly as a gain error.
 
 .. image:: {plots['transfer'].name}
 
@@ -281,7 +363,7 @@ static trip point to its output, and the offset is the trip point above
 the held input, with the built-in pedestal. Both are schematic figures
 from the comp_delay deck that the model bench runs at each corner's own
 temperature. The comp_delay row of CI also runs every corner at -40 and
-125 C, where the delay is longer (24.7 ns at slow and 125 C).
+125 C.
 
 .. image:: {plots['comparator'].name}
 
@@ -317,9 +399,9 @@ slow and fast corners with a 5 % derate.
 Not covered
 -----------
 
-- The design has no feedback amplifier and no self-biased block. The
-  comparator is open loop and every bias comes from iref, so there is no
-  stability or start-up figure to give.
+- The design has no feedback amplifier. The comparator is open loop, and
+  the iref input's bias, which has a start-up device, is covered by the
+  startup bench above.
 - Noise is an estimate from stationary .noise at fixed operating points,
   because ngspice has no periodic noise analysis and its devices are
   silent in transient.
@@ -344,6 +426,7 @@ def main(arguments):
     project = Path(__file__).resolve().parent.parent
     models = {corner: load_model(options.runs, corner) for corner in CORNERS}
     converts = {corner: load_convert(options.runs, corner) for corner in CORNERS}
+    startups = {corner: load_startup(options.runs, corner) for corner in CORNERS}
     full = load_full(options.full)
     full_text = full_summary(options.summary)
 
@@ -352,7 +435,7 @@ def main(arguments):
     plot_transfer(models, converts, plots["transfer"])
     plot_comparator(models, plots["comparator"])
     plot_histogram(full, plots["histogram"])
-    write_document(options.out, project, models, converts, full_text, plots)
+    write_document(options.out, project, models, converts, startups, full_text, plots)
     print(f"datasheet: wrote {options.out / 'datasheet.rst'} and {len(plots)} plots")
 
 

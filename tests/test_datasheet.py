@@ -52,3 +52,16 @@ def test_empty_histogram(tmp_path):
     path.write_text("code,hits,dnl_lsb,inl_lsb\n")
     with pytest.raises(DatasheetError, match="empty"):
         datasheet.load_full(path)
+
+
+def test_startup_missing_figure(tmp_path):
+    run(tmp_path, "startup", "slow", {"run.log": "startup_error_pct = 0.02\npin_ramped_v = 0.82\n"})
+    with pytest.raises(DatasheetError, match="first_frame_error_pct"):
+        datasheet.load_startup(tmp_path, "slow")
+
+
+def test_startup_figures_read(tmp_path):
+    run(tmp_path, "startup", "fast", {"run.log": "startup_error_pct = 0.031\nfirst_frame_error_pct = 0.2\n"
+                                                 "first_valid_frame = 1\npin_ramped_v = 0.58\n"})
+    figures = datasheet.load_startup(tmp_path, "fast")
+    assert figures["startup_error_pct"] == 0.031 and figures["first_valid_frame"] == 1

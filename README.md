@@ -16,17 +16,18 @@ keeps the slope flat over the whole ramp and over the 3.0 to 3.6 V supply.
 Everything else is deliberately plain.
 
 ```
-                 sample_h/_hb
+                 sample_h/_hb, charge_h
                       |
-   vin ──[ th: TG into 2 pF ]── hold ───────────── inp ┌────────────┐ comp_h ┌────────────┐
+   vin ──[ th: T-switch into 2 pF ]── hold ─────── inp ┌────────────┐ comp_h ┌────────────┐
                                                        │ comparator ├───────►│ level_down ├── comp ─┐
-   iref ──[ ramp: cascode mirror ]─┬─ vramp ──────inn ─┤  2 stages  │        └────────────┘         │
-             charge_h/_hb │        │       icomp ─ibias┤ + inverter │                               ▼
-                          │   [ ramp_reset: NMOS switch,            └────────────┘        ┌───────────────┐
-                          │     9.9 pF cap_cmim array ]── vstart                          │ cerslope_ctrl │◄─ clk
-                          │        │ reset_h                                              │  1.2 V logic  │◄─ rst_n
-                          └────────┴──────────[ level_up x3 ]◄── sample, reset, charge ───┤               │
-                                                                                          └───────┬───────┘
+   iref ──[ ramp: common-gate input,   ]─┬─ vramp ─inn ┤  2 stages  │        └────────────┘         │
+          [ cascode mirror, filter     ] │   icomp ────┤ + 2 inverters                              ▼
+          [ with bypass                ] │             └────────────┘                     ┌───────────────┐
+             charge_h/_hb, bypass_h/_hb  │                                                │ cerslope_ctrl │◄─ clk
+                          │   [ ramp_reset: NMOS switch,                                  │  1.2 V logic  │◄─ rst_n
+                          │     9.8 pF on vramp ]── vstart                                │               │
+                          └───────────────────[ level_up x4 ]◄── sample, reset, charge, ──┤               │
+                                                                 bypass                   └───────┬───────┘
                                                                                   code[7:0], over, valid
 ```
 
@@ -67,16 +68,24 @@ failed is on the pending list, `signoff/pending`.
 
 ## Conversion
 
-The control divides each frame of 288 cycles into phases. The input is held
-and the ramp released at the same edge, a clock before charging starts, so
+The control divides each frame of 288 cycles into phases. Sample and reset
+take the two cycles after charge edge 281, which no decision reads, and the
+first three of the next frame, so both last 250 ns. The input is held and
+the ramp released at the same edge, a clock before charging starts, so
 level-shifter skew can never overlap sampling, reset and charging. Sample
 and reset may fall together because they act on different nodes.
 
 | frame cycle | sample | reset | charge | what happens |
 |---|---|---|---|---|
-| 0 to 2 | 1 | 1 | 0 | hold node tracks vin, ramp array returns to vstart, ramp current is steered into vstart |
-| 3 | 0 | 0 | 0 | input held, ramp released at vstart |
-| 4 to 287 | 0 | 0 | 1 | ramp rises about 1 LSB a cycle for 284 cycles |
+| 286, 287 of the frame before, 0 to 2 | 1 | 1 | 0 | hold node tracks vin, ramp array returns to vstart, ramp current is steered into vstart |
+| 3 | 0 | 0 | 0 | input held, ramp released at vstart; the track-and-hold's input-side switch still conducts |
+| 4 to 285 | 0 | 0 | 1 | ramp rises about 1 LSB a cycle for 282 cycles; the track-and-hold's middle node sits on vstart |
+
+After reset the control also closes a bypass across the ramp's gate-line
+filter (output `bypass`), keeps it closed through the first frame and
+opens it at the edge that begins that frame's cycle 287, inside the next
+sample and reset phase. The first frame's result is dropped, so the first
+valid pulse ends the second frame.
 
 The comparator output is high while the ramp is below the held input. It
 passes a two-flop synchroniser. We number the clock edges of the charge
@@ -104,7 +113,7 @@ and 1.5 V. That fit is right only while neither end clips: a 0.3 V input
 must leave the comparator high until after the charge edge, and a 1.5 V
 input must trip it before charge edge 281. A clipped end moves every
 corrected reading by up to the clipped amount. The comparator therefore
-trips about 5.5 mV above its held input (a built-in pedestal), which puts
+trips about 6.5 mV above its held input (a built-in pedestal), which puts
 the 0.3 V fall about one clock after the charge edge, and its offset sigma
 is held to 1.5 mV so that three sigma of mismatch still lands inside the
 window. The span bench runs two copies of the analog top through one frame
@@ -116,13 +125,14 @@ in 16 mismatch samples at every corner and judges both ends.
 | rst_n | in | asynchronous reset, active low, released through a synchroniser |
 | comp | in | comparator decision, asynchronous |
 | sample, reset, charge | out | phases of the table above, each from a flop |
+| bypass | out | gate-line filter bypass, high from reset through the first frame |
 | code[7:0] | out | low eight bits of the last result, held for a frame |
 | over | out | ninth bit of the last result (result of 256 or more) |
-| valid | out | one-cycle pulse at cycle 287 when the result updates |
+| valid | out | one-cycle pulse at cycle 287 when the result updates, from the second frame after reset on |
 
-After reset the outputs are sample 0, reset 1, charge 0, code 0, over 0 and
-valid 0, and the first frame starts at the third clock edge after the
-release. Both synchronisers (reset release and comparator) are the same
+After reset the outputs are sample 0, reset 1, charge 0, bypass 1, code 0,
+over 0 and valid 0, and the first frame starts at the third clock edge
+after the release. Both synchronisers (reset release and comparator) are the same
 two-flop module, `rtl/cerslope_sync.sv`.
 
 The control has a self-checking RTL testbench (`tests/rtl/tb_cerslope_ctrl.sv`)
@@ -130,7 +140,7 @@ and a reset test (`tests/rtl/tb_cerslope_reset.sv`) in Icarus. The reset test
 starts with every flop unknown, asserts and releases rst_n twice (once
 from power-up and once in the middle of a charge phase) with the
 comparator unknown through sample and reset, and counts every output bit
-that is unknown at or between the clock edges through the next full frame.
+that is unknown at or between the clock edges through the next two frames.
 It runs on the RTL and on the synthesised gate netlist with the kit's cell
 models, because an unknown comparator sample that reaches an RTL
 if-condition reads as false and stays hidden there.
@@ -140,18 +150,67 @@ if-condition reads as false and stays hidden there.
 | block | file | job |
 |---|---|---|
 | th | `circuits/th.sp` | T-switch into 2 pF of cap_cmim: the hold-side transmission gate on sample, an input-side one that opens at the charge edge, and an NMOS shunt that holds the middle node on vstart while charge is high |
-| ramp | `circuits/ramp.sp` | cascode mirror of 20/20 units from iref, cascode bias branch, gate-line filter to vdda, steering pair, 1.875 uA comparator bias leg; drawn in `layout/ramp.tcl` |
+| ramp | `circuits/ramp.sp` | common-gate iref input on a bias with a start-up device, cascode mirror of 20/20 units (reference and ramp units as two 10/20 halves each), cascode bias branch, gate-line filter to vdda with its bypass switch, steering pair, 1.875 uA comparator bias leg; drawn in `layout/ramp.tcl` |
 | ramp_reset | `circuits/ramp_reset.sp` | 16 cap_cmim units and the NMOS reset switch to vstart |
-| comparator | `circuits/comparator.sp` | 22/2 PMOS input pair on a long NMOS mirror, NMOS common-source second stage, low-threshold output inverter, with a diode across each gain node and a built-in pedestal of about 5 mV |
+| comparator | `circuits/comparator.sp` | 44/1 PMOS input pair with the ramp on the diode side of a 10/10 NMOS mirror, a resistor across the first stage, NMOS common-source second stage with a current-capped diode, two inverters, and a built-in pedestal of about 6.5 mV |
 | level_up | `circuits/level_up.sp` | 1.2 V to 3.3 V, both output polarities |
 | level_down | `circuits/level_down.sp` | 3.3 V to 1.2 V |
 | cerslope | `circuits/cerslope.sp` | analog top with estimated wire loads outside the drawn ramp core, included by the converter benches |
 | cerslope_ctrl | `rtl/cerslope_ctrl.sv`, `rtl/cerslope_sync.sv` | conversion control and its two-flop synchroniser |
 
-The bench supplies iref as a 0.9375 uA sink with 1 GOhm and 0.5 pF across
-it, vstart as 0.3 V behind 100 Ohm, and the clock. Design failures met so
-far, with cause and fix, are in `doc/notes/`, and the review findings are
-in `doc/design_review.rst`.
+Every bench supplies iref as an ideal 0.9375 uA sink with 50 MOhm to a
+return held at the pin's own operating point and 1 pF on the pin, vstart
+as 0.3 V behind 1 kOhm, and vin through 1 kOhm (`benches/sources.sp`). The
+review findings are in `doc/design_review.rst`.
+
+## Surroundings
+
+The converter is judged with the chip's pins around it, not ideal ones.
+
+| pin or event | requirement | judged by |
+|---|---|---|
+| power-up | rst_n low for at least 10 us after vdda reaches its value; the first valid pulse then comes 579 clocks after the release | row `startup_error_pct`: ramp slope in the first published frame within 0.1 % of a converter started from its operating point, from every node at 0 V with a plain 2/4 NMOS mirror sink on iref |
+| iref | a sink of 0.9375 uA with compliance down to 0.55 V; the pin sits at 0.58 to 0.83 V and moves about 20 mV from 3.0 to 3.6 V; up to 100 pF on the pin | rows `ramp_supply` and `ripple_code` with the bench's 50 MOhm; datasheet |
+| vstart | 0.3 V from at most 1 kOhm, sinking about 0.94 uA on average (about 13 pC a frame from the array) | rows `span_bottom`, `span_bottom_high`, `zero_030`; `doc/bottom_budget.rst` |
+| vin | at most 1 kOhm; from the charge edge to the next sample anywhere from -0.3 V to vdda + 0.3 V, in cycle 3 within 0 V to vdda | row `hold_droop`: at most 0.25 LSB with vin stepped to either rail after the hold instant |
+
+The filter bypass switch leaks at most 10 pA at ff, 3.6 V, 125 C (row
+`bypass_leak`), because the gate line moves the ramp current by about
+2.4 % per nA.
+
+## Notes
+
+Each design failure met, with its cause and fix, is a short note in
+`doc/notes/`:
+
+- `comp_first_stage_gain.rst`: comparator delay from the first stage gain
+- `comp_hold_kick.rst`: comparator kick on the held input
+- `comp_low_common_mode.rst`: comparator at low common mode and high temperature
+- `comp_mirror_load_delay.rst`: comparator delay with a 10/10 mirror load
+- `comp_offset_pedestal.rst`: comparator offset, pedestal and delay
+- `comp_pedestal_drift.rst`: pedestal drift of a width ratio
+- `comp_ramp_diode_side.rst`: comparator with the ramp on the diode side
+- `comp_second_stage_cap.rst`: comparator supply current with the sense flipped
+- `comp_supply_current.rst`: comparator supply current with half-length load units
+- `convert_operating_point.rst`: converter benches failed at the operating point
+- `ctrl_power_deck.rst`: run time and stops of the gate-level power deck
+- `ctrl_search_start.rst`: A 0.30 V input after a full-scale conversion read 0 at the fast corner
+- `ctrl_synth_check.rst`: undriven outputs after mapping
+- `ctrl_tb_reset.rst`: unknown outputs in the Icarus testbench
+- `ctrl_vlnggen.rst`: vlnggen and SystemVerilog sources
+- `hold_t_switch.rst`: the T-switch lowered the held 0.3 V by 2.3 mV at the fast corner
+- `model_fault_saturated_input.rst`: the model's planted fault no longer moved its ramp INL
+- `model_ramp_capacitance.rst`: model ramp capacitance and the planted model fault
+- `ramp_bypass_switch.rst`: the filter bypass leaked, and then settled slowly
+- `ramp_core_layout.rst`: ramp core layout: a long steer track bent the ramp
+- `ramp_core_narrow_devices.rst`: ramp core layout: metal on the narrow devices and the input diodes
+- `ramp_gate_filter.rst`: ramp gate filter passed ripple through its own ground capacitance
+- `ramp_iref_pin_bias.rst`: the iref pin followed the supply through its own bias
+- `ramp_start_above_span.rst`: ramp benches found no 0.3 V crossing with the 1 kOhm vstart source
+- `ramp_supply_operating_point.rst`: ramp supply bench lost its operating point at the slow corner
+- `shift_down_edge.rst`: negative rise delay of level_down
+- `span_top_array.rst`: the 1.5 V input ran off the end of the ramp at the slow corner
+
 
 ## Model
 
