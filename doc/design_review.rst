@@ -492,7 +492,11 @@ pending list (``signoff/pending``).
        the output inverter conducted before the decision: 31.2 uA at tt,
        33.2 uA at ff, 3.6 V, 125 C, against 25 uA.
      - serious
-     - COMP_Y1_FIX
+     - The second stage's diode is capped by three ibias units, so its
+       node goes to vdda before the decision, and two plain inverters
+       follow with no static current. 18 uA before and 22.5 uA after the
+       decision at typical, at most 23.4 uA in the 16 samples at any
+       corner.
      - Row ``comp_current`` (before and after the decision) at every
        corner.
    * - Y2
