@@ -81,20 +81,20 @@ def load_model(root, corner):
     return data
 
 
-def load_convert(root, corner):
-    figures = figures_of(run_folder(root, "convert", corner), CONVERT_CODES)
-    missing = [name for name in CONVERT_CODES if name not in figures]
+def load_figures(root, bench, corner, names):
+    figures = figures_of(run_folder(root, bench, corner), names)
+    missing = [name for name in names if name not in figures]
     if missing:
-        raise DatasheetError(f"convert at {corner} printed no {', '.join(missing)}")
+        raise DatasheetError(f"{bench} at {corner} printed no {', '.join(missing)}")
     return figures
+
+
+def load_convert(root, corner):
+    return load_figures(root, "convert", corner, CONVERT_CODES)
 
 
 def load_startup(root, corner):
-    figures = figures_of(run_folder(root, "startup", corner), STARTUP_FIGURES)
-    missing = [name for name in STARTUP_FIGURES if name not in figures]
-    if missing:
-        raise DatasheetError(f"startup at {corner} printed no {', '.join(missing)}")
-    return figures
+    return load_figures(root, "startup", corner, STARTUP_FIGURES)
 
 
 def load_full(path):
