@@ -47,7 +47,7 @@ run outside CI:
 |---|---|
 | `make model` | the model bench at `CORNER` (default typical), printing the model's ramp INL beside the transistor ramp's and their agreement |
 | `make inl-full` | the model bench at `CORNER`, then the full code sweep on the model (256 steps a LSB, 64 seeded noise draws a step) into `build/model/inl_full.csv` and `inl_full.txt` |
-| `make datasheet` | the model bench and the converter at each corner and the full code sweep at typical, into `doc/datasheet.rst` and its plots |
+| `make datasheet` | the model bench, the converter and the start-up bench at each corner and the full code sweep at typical, into `doc/datasheet.rst` and its plots |
 | `make flow` | the control through the stock OpenROAD flow, with its slack and route figures |
 | `make flow-png` | the picture of the routed control, `doc/ctrl_layout.png` |
 | `make core` | draws the ramp core, checks it (own rules, DRC, LVS, extraction) and runs both ramp benches on the extracted core |
