@@ -45,9 +45,9 @@ test: pytest logic-bench layout-rules signoff
 corners crossings: build/venv/.done build/cosim/cerslope_cosim.so build/layout/ramp.gds
 	$(PYTHON) -m cerslope.sweep $@
 
-# datasheet runs: the model bench, the converter and the start-up bench at
-# each corner, the full code sweep at typical, then the document and its
-# plots
+# datasheet runs: the date and revision of the runs, the model bench, the
+# converter and the start-up bench at each corner, the full code sweep at
+# typical, then the document and its plots
 # signoff sim also holds the typical-only code rows at slow and fast and
 # exits 1 there, so its status is not used. The generator fails on any
 # figure that a run did not print.
@@ -55,6 +55,7 @@ DATASHEET_CORNERS := typical slow fast
 
 datasheet: build/venv/.done build/cosim/cerslope_cosim.so build/layout/ramp.gds
 	rm -rf build/datasheet && mkdir -p build/datasheet
+	echo "$$(date -u +%F) $$(git rev-parse --short HEAD)" > build/datasheet/made
 	@for corner in $(DATASHEET_CORNERS); do for bench in model convert startup; do \
 	  signoff sim signoff/cerslope.toml $$bench --corner $$corner --out build/datasheet/$${bench}_$$corner \
 	    > build/datasheet/$${bench}_$$corner.log 2>&1 & \

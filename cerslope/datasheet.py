@@ -2,9 +2,7 @@
 
 import argparse
 import csv
-import datetime
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -41,9 +39,13 @@ PIN_VOLTAGE = [
     ["slow", "0.813", "0.823", "0.833"],
     ["fast", "0.576", "0.584", "0.593"],
 ]
-# sink and pin figures, one-off runs of the schematic ramp block at each corner
+# slope change with a transistor sink: the ramp_supply bench with its iref
+# sink swapped for a plain 2/4 NMOS mirror fed by the ideal 0.9375 uA, one
+# run at each corner at revision 979e987 (extracted ramp core); the bench
+# itself, with 50 MOhm, gave 0.086, 0.079 and 0.113 % in CI
+SINK_SLOPE_ROW = ["slope change from 3.0 to 3.6 V with a plain 2/4 NMOS mirror sink (%)", "0.11", "0.11", "0.14"]
+# pin ripple figures, one-off runs of the schematic ramp block at each corner
 SINK_ROWS = [
-    ["slope change from 3.0 to 3.6 V with a plain 2/4 NMOS mirror sink (%)", "0.34", "0.34", "0.17"],
     ["mean current shift, 50 mVpp at 1 MHz on vdda, 1 pF on the pin (%)", "-0.002", "-0.001", "-0.003"],
     ["ramp current ripple, 50 mVpp at 1 MHz, 100 pF on the pin (%)", "0.27", "0.26", "0.29"],
     ["mean current shift, 50 mVpp at 1 MHz, 100 pF on the pin (%)", "-0.011", "-0.007", "-0.011"],
@@ -195,9 +197,13 @@ def figure_of(data, name, digits=2):
     return f"{value:.{digits}f}"
 
 
-def revision(root):
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
-    return result.stdout.strip() if result.returncode == 0 else "unknown"
+def load_made(root):
+    """Date and revision of the datasheet runs, as make datasheet wrote them."""
+    path = root / "made"
+    words = path.read_text().split() if path.is_file() else []
+    if len(words) != 2:
+        raise DatasheetError(f"{path}: no date and revision of the runs; run make datasheet")
+    return words[0], words[1]
 
 
 def full_summary(path):
@@ -207,8 +213,8 @@ def full_summary(path):
     return text
 
 
-def write_document(out, project, models, converts, startups, full_text, plots):
-    today = datetime.date.today().isoformat()
+def write_document(out, made, models, converts, startups, full_text, plots):
+    today, run_revision = made
     model_rows = []
     for corner in CORNERS:
         data = models[corner]
@@ -252,7 +258,7 @@ analog blocks are sg13_hv MOS on 3.0 to 3.6 V, and the control is
 sg13g2_stdcell logic on 1.08 to 1.32 V, for -40 to 125 C.
 
 The figures on this page come from the runs that ``make datasheet`` made
-on {today} at revision {revision(project)}: the command bench ``model`` at
+on {today} at revision {run_revision}: the command bench ``model`` at
 each corner (which runs the block decks of the model and the transistor
 ramp bench ramp_inl), the converter benches ``convert`` and ``startup`` at
 each corner, and ``make inl-full`` at typical. The tables of the iref pin
@@ -283,13 +289,21 @@ ramp with that of a converter started from its operating point.
 **iref.** A common-gate input holds the pin, so the user's sink sees no
 supply. The pin's voltage comes from one-off DC runs of the schematic ramp
 block, and the sink needs its compliance down to 0.55 V (the lowest pin
-less a hand estimate of 3 sigma of mismatch). The table below comes from
-one-off runs of the schematic ramp block with the bench loads, made when
-the block was designed (the decks are not kept).
+less a hand estimate of 3 sigma of mismatch). The first two tables come
+from one-off runs of the schematic ramp block with the bench loads, made
+when the block was designed (the decks are not kept).
 
 {table(["corner", "pin at 3.0 V (V)", "pin at 3.3 V (V)", "pin at 3.6 V (V)"], PIN_VOLTAGE)}
 
 {table(["figure", "typical", "slow", "fast"], SINK_ROWS)}
+
+With a real sink the slope moves a little more over the supply than with
+the bench's 50 MOhm (0.086, 0.079 and 0.113 % in CI's ramp_supply row).
+The figures below are one run at each corner of the ramp_supply bench on
+the extracted core with its sink swapped for a plain 2/4 NMOS mirror fed
+by the ideal 0.9375 uA, outside CI.
+
+{table(["figure", "typical", "slow", "fast"], [SINK_SLOPE_ROW])}
 
 Up to 100 pF on the pin is allowed. The benches of CI load it with 1 pF
 and return 50 MOhm to the pin's own operating point. Without calibration
@@ -423,7 +437,7 @@ def main(arguments):
     parser.add_argument("--out", type=Path, default=Path("doc"))
     options = parser.parse_args(arguments)
 
-    project = Path(__file__).resolve().parent.parent
+    made = load_made(options.runs)
     models = {corner: load_model(options.runs, corner) for corner in CORNERS}
     converts = {corner: load_convert(options.runs, corner) for corner in CORNERS}
     startups = {corner: load_startup(options.runs, corner) for corner in CORNERS}
@@ -435,7 +449,7 @@ def main(arguments):
     plot_transfer(models, converts, plots["transfer"])
     plot_comparator(models, plots["comparator"])
     plot_histogram(full, plots["histogram"])
-    write_document(options.out, project, models, converts, startups, full_text, plots)
+    write_document(options.out, made, models, converts, startups, full_text, plots)
     print(f"datasheet: wrote {options.out / 'datasheet.rst'} and {len(plots)} plots")
 
 

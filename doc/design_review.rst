@@ -461,7 +461,9 @@ pending list (``signoff/pending``).
      - The convert bench's time-out was 12 minutes against about 6.5
        minutes quiet at typical.
      - minor
-     - The time-out is set from a timing at the slowest corner.
+     - The time-out is 40 minutes, set from a timing at the slowest
+       corner; the CI run at 979e987 took 7.3 minutes at slow with
+       8 cores shared.
      - CI run time.
    * - X3
      - The bottom of the span loses margin at fast with 1 kOhm behind
@@ -514,8 +516,10 @@ pending list (``signoff/pending``).
      - serious
      - The common-gate bias is fed from the cascode-bias diode, and the
        pin moves 19 to 21 mV from 3.0 to 3.6 V.
-     - The transistor-sink run of ramp_supply in the datasheet (0.34 %
-       at most); row ``ramp_supply`` with the bench's 50 MOhm.
+     - The transistor-sink run of ramp_supply in the datasheet (0.11,
+       0.11 and 0.14 % at typical, slow and fast, run at revision
+       979e987); row ``ramp_supply`` with the bench's 50 MOhm (0.086,
+       0.079 and 0.113 % in the CI run at 979e987).
    * - Y4
      - A bench return at one typical pin voltage put a DC iref error of
        -0.18 to +0.29 % on the other corners.

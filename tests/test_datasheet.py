@@ -65,3 +65,19 @@ def test_startup_figures_read(tmp_path):
                                                  "first_valid_frame = 1\npin_ramped_v = 0.58\n"})
     figures = datasheet.load_startup(tmp_path, "fast")
     assert figures["startup_error_pct"] == 0.031 and figures["first_valid_frame"] == 1
+
+
+def test_made_missing(tmp_path):
+    with pytest.raises(DatasheetError, match="no date and revision"):
+        datasheet.load_made(tmp_path)
+
+
+def test_made_garbled(tmp_path):
+    (tmp_path / "made").write_text("2026-12-26\n")
+    with pytest.raises(DatasheetError, match="no date and revision"):
+        datasheet.load_made(tmp_path)
+
+
+def test_made_read(tmp_path):
+    (tmp_path / "made").write_text("2026-12-26 86795ce\n")
+    assert datasheet.load_made(tmp_path) == ("2026-12-26", "86795ce")

@@ -31,6 +31,147 @@ Everything else is deliberately plain.
                                                                                   code[7:0], over, valid
 ```
 
+## Results
+
+The figures below come from one run of `.ci/run` (which calls `make test`)
+in a clean clone with an empty HOME, at revision 979e987 on 2026-12-26. It
+took 19.2 minutes on 8 cores (97.8 CPU minutes), and both configurations
+ended SIGNOFF PASS. Each row is judged at every corner it names, and a
+figure is that corner's worst. "Extracted core" means the capacitance
+extraction of the drawn ramp core; every other block is its schematic
+with estimated wire loads, and every bench that uses the ramp simulates
+the extracted core. "Transistors with logic" means the whole converter on
+transistors with the control's RTL in d_cosim. "Model" means the Python
+model fed by the model bench's block simulations at the same corner. The
+benches supply iref with 50 MOhm to the pin's own operating point and
+vstart from 0.3 V behind 1 kOhm.
+
+### Configuration cerslope (`signoff/cerslope.toml`)
+
+Rows of the specification:
+
+| row | limit | typical | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| ramp_inl (mV) | at most 2.3 | 0.26 | 0.21 | 0.35 | extracted core with the comparator and array | met |
+| ramp_supply, slope change 3.0 to 3.6 V (%) | at most 1 | 0.086 | 0.079 | 0.113 | extracted core | met |
+| ripple_code (LSB) | at most 1 | 0 | 1 | not judged | transistors with logic | met |
+| code_mid, 0.9 V | 102 to 154 | 128 | 141 | 116 | transistors with logic | met |
+| power (uW) | at most 360 | 113.2 | not judged | not judged | transistors, gate netlist for the control | met |
+| typ_code_045 | 26 to 38 | 34 | not judged | not judged | transistors with logic | met |
+| typ_code_090 | 122 to 134 | 128 | not judged | not judged | transistors with logic | met |
+| typ_code_135 | 218 to 230 | 222 | not judged | not judged | transistors with logic | met |
+| comp_delay (ns), five span points at -40 and 125 C | at most 40 | 18.2 | 18.4 | 19.8 | schematic | met |
+| comp_delay_mismatch (ns), 16 samples | at most 40 | 16.8 | not judged | not judged | schematic | met |
+| model_agreement (LSB) | at most 0.25 | 0.017 | 0.010 | 0.028 | model against the extracted core | met |
+| dnl (LSB), stretch | at most 0.5 | 0.011 | 0.014 | 0.012 | model | met |
+| noise (LSB rms), stretch | at most 0.2 | 0.062 | 0.055 | 0.071 | model, estimated from .noise | met |
+| logic_bench (failures) | 0 | 0 | | | RTL in Icarus | met |
+| logic_reset (outputs) | 0 | 0 | | | RTL and gate netlist in Icarus | met |
+| flow_setup (ns) | at least 0 | 44.17 (the flow's slow and fast corners) | | | OpenROAD flow, routed, 5 % derate | met |
+| flow_hold (ns) | at least 0 | 0.118 (the flow's slow and fast corners) | | | OpenROAD flow, routed, 5 % derate | met |
+| flow_route (violations) | 0 | 0 | | | OpenROAD flow | met |
+| zero_030, 0.30 V | at most 3 | 2 | 2 | 2 | transistors with logic | met |
+| top_150, 1.5 V crossed | at least 1 | 1 | 1 | 1 | transistors with logic | met |
+| span_bottom (ns), 3 sigma of 16 samples | at least 5 | 32.7 | 36.3 | 33.4 | analog top without logic | met |
+| span_bottom_high (ns), 3 sigma of 16 samples | at most 140 | 117.9 | 124.1 | 95.7 | analog top without logic | met |
+| span_top (ns), 3 sigma of 16 samples | at least 10 | 1332 | 91.1 | 2575 | analog top without logic | met |
+| shift_up, level_up rise (ns) | at most 5 | 0.71 | 1.06 | 0.63 | schematic | met |
+| shift_up_fall (ns) | at most 5 | 0.99 | 1.68 | 0.81 | schematic | met |
+| shift_down, level_down rise (ns) | at most 5 | 0.14 | 0.27 | 0.09 | schematic | met |
+| shift_down_fall (ns) | at most 5 | 0.48 | 0.74 | 0.41 | schematic | met |
+
+The project's own rows:
+
+| row | limit | typical | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| ramp_inl_budget (mV), the plan's INL budget | at most 1.0 | 0.26 | 0.21 | 0.35 | extracted core | met |
+| comp_current (uA), before and after the decision | at most 25 | 18.1, 22.5 | 17.8, 22.1 | 18.4, 22.8 | schematic | met |
+| hold_droop (LSB), vin stepped to a rail after the hold instant | at most 0.25 | 0.0026 | 0.0021 | 0.0019 | schematic, comparator as load | met |
+| startup_error_pct (%), first published frame after power-up | at most 0.1 | 0.014 | 0.019 | 0.013 | transistors with logic, transistor iref sink | met |
+| bypass_leak (pA), ff at 3.6 V and 125 C | at most 10 | not judged | not judged | 7.53 | schematic | met |
+| model_inl (mV), and the goal on it | at most 2.3 | 0.18 | 0.16 | 0.22 | model | met |
+| model_agreement_close (LSB) | at most 0.15 | 0.017 | 0.010 | 0.028 | model against the extracted core | met |
+| model_zero_030, the model's code for 0.30 V | 1 to 3 | 2 | 2 | 2 | model | met |
+
+model_inl carries the specification's 2.3 mV on the model's own ramp INL,
+and a goal of the configuration bounds it too (signoff's goals read only
+row figures). model_agreement_close holds the model to 0.15 LSB, tighter
+than the specification. The three planted faults of this configuration
+are caught in the same run: the track-and-hold's sample phases swapped
+(`tests/faults/swapped_sample_phases.patch`) by hold_droop (500 to 673 LSB),
+the hold-side switch drawn wide (`tests/faults/hold_switch_wide.patch`)
+by model_zero_030 (code 0 at every corner), and the comparator's
+synchroniser counted as one cycle by logic_bench (18 failures).
+
+### Configuration ramp_core (`signoff/ramp_core.toml`)
+
+| check or row | limit | typical | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| kit DRC of the ramp core | no error | no error | | | layout | met |
+| netgen LVS of the ramp core | match | match | | | layout | met |
+| ramp_inl (mV) | at most 2.3 | 0.26 | 0.21 | 0.35 | extracted core | met |
+
+Its planted fault, the ramp halves' gates on the diode track, is caught by
+the LVS check, and the project's LU.b and wide-metal check finds no
+violation on the core.
+
+### Open items
+
+One item stays on the pending list, `signoff/pending`, which `make test`
+prints: `iref_tolerance`. Without calibration the top of the span at the
+slow corner holds only while iref is at most about 0.6 % low (the 3 sigma
+top lead of 91.1 ns above, at about 139 ns per 1 % of iref). The slope
+calibration that closes it is not built yet.
+
+### Other figures of the same run
+
+At typical the ramp current ripple for 50 mVpp at 1 MHz on vdda is
+0.27 % (0.28 % at slow, 0.26 % at fast), and the comparator's own coupling
+from vdda adds 1.75 % of the ramp current (1.78 % at slow). Reset settles
+from 1.75 V to 0.1 LSB in 118 ns at typical (124 ns at slow), inside the
+converter's 250 ns reset. The ramp-side input of the comparator keeps at
+least 0.66 V between source and drain over the fit window at every corner
+(`ramp_input_vsd_min_v` of ramp_inl). The power figure is 89.1 uW on vdda,
+0.3 uW of shifters and interface cells on vddd, and 23.8 uW from the
+control's gate netlist. The model at typical gives
+these noise parts at mid-scale: kT/C of the hold 44.6 uV and of the array
+20.6 uV, the comparator 195 uV and the ramp current 115 uV (65 uV with
+the gate-line filter's rhigh made noiseless).
+
+The datasheet (`doc/datasheet.rst`, made by `make datasheet` at revision
+86795ce) adds the codes at each corner, the start-up table and the pin
+requirements. The crossings of the specification's ranges rerun after the
+surroundings change are in `doc/crossings.rst`: ramp_inl at ff, 3.6 V and
+-40 C is 0.229 mV on the extracted core, and span in 16 samples meets
+every span row at ss, 3.0 V, 125 C and at ff with wcs passives.
+`make corners` has not been run since that change; its document,
+`doc/corners.rst`, held tables of the earlier circuits and was taken out
+of the tree, and the CI run above is the corner run of this revision.
+
+### Bench run times
+
+Wall time of each bench's run at typical in the CI run above, where
+8 cores were shared by the runs of every bench, one ngspice thread a run.
+
+| bench | what it runs | wall time a run |
+|---|---|---|
+| ramp_inl | ramp, array and comparator load, 290 charge cycles | 3 s |
+| ramp_supply | the ramp at 3.0 and 3.6 V, and an .ac run from vdda | 7 s |
+| gate_leak | DC run of the filter bypass at fast | under 1 s |
+| comp_delay | five comparators on a nominal ramp, with DC trip points | 5 s (9 s at -40 C, 6 to 13 s a mismatch sample) |
+| level_shift | both shifters with kit-cell drivers and loads | 1 s |
+| span | two analog tops through one frame, PWL phases, no logic | 19 s a sample |
+| hold | track-and-hold with the comparator as load, vin stepped to each rail | 51 s |
+| startup | two whole converters with the RTL, one powered up from 0 V | 8.2 min |
+| convert | whole converter with the RTL, five conversions | 7.9 min (7.3 min at slow) |
+| ripple | whole converter with the RTL, four conversions with supply ripple | 6.7 min |
+| power | the converter frame and the control's gate netlist side by side | 14.5 min |
+| model | the model's block decks and the transistor ramp, then the model | 21 s |
+| logic | RTL testbench, and the reset test on the RTL and the synthesised gate netlist in Icarus | under 1 s after synthesis |
+
+The gate-level power deck runs with KLU, the trapezoidal rule and a
+relative tolerance of 3e-4 (see `doc/notes/ctrl_power_deck.rst`).
+
 ## Getting started
 
 Two commands do all set-up on a fresh machine of the project's kind:
@@ -282,132 +423,3 @@ flow's own LVS step fails as installed, so the control's layout has no
 LVS run.
 
 ![routed control](doc/ctrl_layout.png)
-
-## Results
-
-The figures below come from the CI run of `make test` in a clean clone
-(`signoff run signoff/cerslope.toml`) at this revision, and agree with the
-runs of `make corners` for every row that both judge. Every block is
-simulated from its schematic netlist with estimated wire loads, except the
-ramp block, which is the capacitance extraction of the drawn core in every
-bench. "Transistors with logic" means the whole converter on transistors
-with the control's RTL in d_cosim. "Model" means the Python model fed by
-the model bench's block simulations at the same corner.
-
-| row | limit | typical | slow | fast | source | status |
-|---|---|---|---|---|---|---|
-| ramp_inl (mV) | at most 2.3 | 1.56 | 1.45 | 1.29 | extracted ramp core | met |
-| ramp_supply, slope change (%) | at most 1 | 0.33 | 0.33 | 0.15 | extracted ramp core | met |
-| ripple_code (LSB) | at most 1 | 1 | 0 | | transistors with logic | met |
-| code_mid, 0.9 V | 102 to 154 | 129 | 141 | 116 | transistors with logic | met |
-| power (uW) | at most 360 | 128.6 | | | transistors, gate netlist for the control | met |
-| typ_code_045 | 26 to 38 | 34 | | | transistors with logic | met |
-| typ_code_090 | 122 to 134 | 129 | | | transistors with logic | met |
-| typ_code_135 | 218 to 230 | 223 | | | transistors with logic | met |
-| comp_delay (ns), worst of 5 points at -40 and 125 C | at most 40 | 23.0 | 24.7 | 22.2 | schematic | met |
-| comp_delay_mismatch (ns), 16 samples | at most 40 | 19.7 | | | schematic | met |
-| model_agreement (LSB) | at most 0.25 | 0.096 | 0.066 | 0.083 | model against the extracted ramp core | met |
-| dnl (LSB), stretch | at most 0.5 | 0.010 | 0.010 | 0.012 | model | met |
-| noise (LSB rms), stretch | at most 0.2 | 0.064 | 0.059 | 0.068 | model, estimated from .noise | met |
-| logic_bench (failures) | 0 | 0 | | | RTL in Icarus | met |
-| logic_reset (outputs) | 0 | 0 | | | RTL and gate netlist in Icarus | met |
-| flow_setup (ns) | at least 0 | 44.22 (worst of slow and fast) | | | OpenROAD flow, routed, 5 % derate | met |
-| flow_hold (ns) | at least 0 | 0.118 (worst of slow and fast) | | | OpenROAD flow, routed, 5 % derate | met |
-| flow_route (violations) | 0 | 0 | | | OpenROAD flow | met |
-| span_bottom (ns), 3 sigma of 16 samples | at least 5 | 33.3 | 41.5 | 32.6 | analog top, no logic | met |
-| span_bottom_high (ns), 3 sigma of 16 samples | at most 140 | 127.3 | 128.4 | 132.5 | analog top, no logic | met |
-| span_top (ns), 3 sigma of 16 samples | at least 10 | 1235 | 10.6 | 2453 | analog top, no logic | met |
-| zero_030, 0.30 V | at most 3 | 2 | 2 | 2 | transistors with logic | met |
-| top_150, 1.5 V crossed | at least 1 | 1 (code 254) | 1 (code 278) | 1 (code 231) | transistors with logic | met |
-| level_up edges (ns) | at most 5 | 0.99 | 1.68 | 0.81 | schematic | met |
-| level_down edges (ns) | at most 5 | 0.48 | 0.74 | 0.41 | schematic | met |
-| model_inl (mV), and the goal on it | at most 2.3 | 1.95 | 1.55 | 0.90 | model | met |
-| model_agreement_close (LSB) | at most 0.15 | 0.096 | 0.066 | 0.083 | model against the extracted ramp core | met |
-
-The last nine rows are the project's own. model_inl carries the
-specification's 2.3 mV on the model's own ramp INL, and a goal of the
-configuration bounds it too (signoff's goals read only row figures).
-model_agreement_close holds the model to 0.15 LSB, tighter than the
-specification, because a straight line with no bow already scores 0.28 to
-0.33 LSB against the transistor ramp. The four planted faults are all
-caught: the swapped sample phases by hold_droop, the comparator's
-ramp-side input drawn 31.2 um wide for 21.2 um by model_inl (2.97 mV at
-typical), the comparator synchroniser counted as one cycle by logic_bench
-(17 failures), and the ramp halves' gates on the diode track by the ramp
-core's LVS. The ramp core itself passes
-`signoff run signoff/ramp_core.toml` with no DRC error, an LVS match and
-its ramp_inl row at every corner, and the project's LU.b and wide-metal
-check finds no violation on it.
-
-One margin is thin. The slow corner's span_top reads 10.6 ns in its 16
-draws against 10 ns, while the estimate from the kit's mismatch library
-(a ramp current ratio sigma of 0.25 % over 276 clocks and 1.31 mV of
-comparator offset) gives a 3 sigma spread of 113 ns against a nominal lead
-of 152 ns. The comparator's offset sigma, estimated from the mismatch library, is
-1.31 mV. The 16 draws give 1.09 to 1.63 mV over the five span points (the
-1.48 V point is above 1.5 mV at every corner), which is within the 18 %
-that 16 samples resolve.
-
-Other figures from the same runs at typical: the ramp current ripple for
-50 mVpp at 1 MHz on vdda is 0.22 % (0.25 % at slow), the comparator's own
-coupling from vdda is a further 1.06 % of the ramp current (1.36 % at
-fast), reset settles from 1.75 V to 0.1 LSB in 72 ns (96 ns at fast), and
-the comparator draws 22.6 uA (23.4 uA at most in mismatch). The
-comparator's pedestal is 4.48 to 5.76 mV without mismatch over every
-corner and temperature. The power figure is 105.8 uW from the converter
-frame (vdda, with shifters and interface cells on vddd) and 22.8 uW from
-the control's gate netlist. The comparator draws 31 uA once it has
-decided (on the pending list against its 25 uA budget), and that is most
-of the frame's analog power.
-
-The model bench at typical gives these noise parts at mid-scale: kT/C
-of the hold 44.6 uV and of the array 20.5 uV, the comparator 209 uV and
-the ramp current 118 uV (70 uV with the gate-line filter's rhigh made
-noiseless), 0.064 LSB in all. Its codes for 0.30, 0.45, 0.9, 1.35 and 1.5
-V are 2, 33, 128, 222 and 253 at typical, each within two codes of the
-converter bench at every corner (`doc/datasheet.rst`). The model leaves
-out the comparator's kick onto the floating hold. The full code sweep on
-the model at typical (`make inl-full`) finds no missing code between 3
-and 252, DNL 0.012 LSB and INL 0.54 LSB against the end-point line.
-
-At the crossings of the specification's ranges every block's shortest
-bench meets its rows without mismatch. The thinnest are ramp_inl at ff, -40
-C and 3.6 V (2.20 mV against 2.3 mV) and span_top with ff transistors and
-wcs passives (70.9 ns). At that last crossing the span bench in 16
-fixed-seed samples gives a top lead of 61.8 ns mean and 32.9 ns sigma (3
-sigma -36.9 ns against at least 10 ns) and a bottom fall of 94.8 ns mean
-and 19.4 ns sigma (3 sigma 152.9 ns against at most 140 ns), so at that
-crossing the mean lead lies only 1.9 sigma above zero, and a few percent
-of parts would clip the top of the span (an estimate from 16 draws).
-It lies outside the three corners that the rows hold and stays on the
-pending list.
-
-The rows not met or not built are listed with their reasons in
-`signoff/pending`, which `make test` prints.
-
-### Bench run times
-
-CPU time of one run of each bench at typical on the schematic, one ngspice
-thread. The times come from `signoff sim signoff/cerslope.toml BENCH
---corner typical` runs made while the benches were built, and for the two
-power decks from runs of the decks that the power command writes.
-
-| bench | what it runs | CPU time a run |
-|---|---|---|
-| ramp_inl | ramp, array and comparator load, 290 charge cycles | 1 s |
-| ramp_supply | the ramp at 3.0 and 3.6 V, and an .ac run from vdda | 3 s |
-| comp_delay | five comparators on a nominal ramp, with DC trip points | 6 s (22 runs) |
-| level_shift | both shifters with kit-cell drivers and loads | 2 s |
-| span | two analog tops through one frame, PWL phases, no logic | 15 s (16 samples at each corner) |
-| convert | whole converter with the RTL, five conversions | 5.4 min (1.1 min a conversion) |
-| ripple | whole converter with the RTL, four conversions with supply ripple | 4.5 min |
-| power | the converter frame and the control's gate netlist side by side | 13 min (gate netlist), 1.3 min (frame) |
-| model | the model's block decks and the transistor ramp, then the model | 19 s |
-| logic | RTL testbench, and the reset test on the RTL and the synthesised gate netlist in Icarus | a few seconds with synthesis |
-| flow | the control through the stock OpenROAD flow on two threads, then OpenSTA at each corner | 2.7 min wall (159 s to route) |
-
-The gate-level power deck runs with KLU, the trapezoidal rule and a
-relative tolerance of 3e-4, which brought it from 29 to 13 CPU minutes
-(see `doc/notes/ctrl_power_deck.rst`). The whole `.ci/run` took 22.2
-minutes on 8 cores (83.8 CPU minutes) in a clean clone with an empty HOME,
-and both configurations ended SIGNOFF PASS.
