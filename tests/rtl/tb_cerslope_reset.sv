@@ -52,6 +52,17 @@ module tb_cerslope_reset;
     repeat (count) @(posedge clk);
   endtask
 
+  // One charge phase, entered a clock before its edge: the comparator turns
+  // known 5 ns before the charge edge, is high until 150 edges after it,
+  // low to the end of the phase, and unknown again from sample and reset.
+  task automatic charge_phase();
+    #(PERIOD - 5ns) comp = 1'b1;
+    edges(1 + 150);
+    comp = 1'b0;
+    edges(131);
+    comp = 1'bx;
+  endtask
+
   // Reset with the comparator unknown, released between edges. The
   // comparator stays unknown through sample and reset and turns known 5 ns
   // before the charge edge, the first one whose sample the search may use.
@@ -69,17 +80,9 @@ module tb_cerslope_reset;
     // second and the valid pulse that ends it; the comparator is unknown
     // again through the second frame's sample and reset, from cycle 286
     edges(6);
-    #(PERIOD - 5ns) comp = 1'b1;
-    edges(1 + 150);
-    comp = 1'b0;
-    edges(131);
-    comp = 1'bx;
+    charge_phase();
     edges(5);
-    #(PERIOD - 5ns) comp = 1'b1;
-    edges(1 + 150);
-    comp = 1'b0;
-    edges(131);
-    comp = 1'bx;
+    charge_phase();
     edges(3);
   endtask
 
