@@ -108,6 +108,10 @@ if ramped_fit_low < 0 or ramped_fit_high < 0 or steady_fit_low < 0 or steady_fit
   echo "error: a ramp level of the published frame was not found"
   let failed = failed + 1
 end
+if ramped_first_low < 0 or ramped_first_high < 0 or steady_first_low < 0 or steady_first_high < 0
+  echo "error: a ramp level of the first frame was not found"
+  let failed = failed + 1
+end
 
 * first valid pulse, which must end the second frame
 let valid_time = -1
