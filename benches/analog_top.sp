@@ -1,6 +1,6 @@
 * cerslope analog top under PWL phases, without logic
 * Included by the span and hold benches, which define the frame timing
-* tstart, tedge, tsample_end and tcharge, and place analog_copy once for
+* tstart, tedge, tsample_end, treset_end and tcharge, and place analog_copy once for
 * each input. The phases are PWL sources at vddd, through the same kit
 * inverter pairs as in the converter benches.
 .include $ROOT/circuits/th.sp
@@ -14,9 +14,10 @@
 
 * The iref input stage and its start-up device carry a fraction of a uA at
 * -40 C, and in mismatch samples at slow the operating point then failed
-* and fell back to a transient one in a wrong state. 10 TOhm from every
-* node to ground lets it converge and moves no figure.
-.option rshunt=1e13
+* and fell back to a transient one in a wrong state. 1 TOhm from every node
+* to ground lets it converge and moves no figure. 10 TOhm still left one
+* span sample in 48 with a ramp 12 % fast.
+.option rshunt=1e12
 
 * supplies
 VDDA vdda_src 0 {vdd}
@@ -28,7 +29,7 @@ CDDD vddd 0 100p
 
 * phases at vddd
 VSAMPLE sample_src 0 PWL(0 0 {tstart} 0 {tstart+tedge} {vddd} {tsample_end} {vddd} {tsample_end+tedge} 0)
-VRESET reset_src 0 PWL(0 0 {tstart} 0 {tstart+tedge} {vddd} {tsample_end} {vddd} {tsample_end+tedge} 0)
+VRESET reset_src 0 PWL(0 0 {tstart} 0 {tstart+tedge} {vddd} {treset_end} {vddd} {treset_end+tedge} 0)
 VCHARGE charge_src 0 PWL(0 {vddd} {tstart} {vddd} {tstart+tedge} 0 {tcharge} 0 {tcharge+tedge} {vddd})
 RSAMPLE sample_src sample_in 100
 RRESET reset_src reset_in 100

@@ -29,11 +29,11 @@ I060 vbias ibias_060 1.875u
 I090 vbias ibias_090 1.875u
 I120 vbias ibias_120 1.875u
 I148 vbias ibias_148 1.875u
-X032 inp_032 inn ibias_032 out_032 vdda 0 comparator
-X060 inp_060 inn ibias_060 out_060 vdda 0 comparator
-X090 inp_090 inn ibias_090 out_090 vdda 0 comparator
-X120 inp_120 inn ibias_120 out_120 vdda 0 comparator
-X148 inp_148 inn ibias_148 out_148 vdda 0 comparator
+X032 inp_032 inn ibias_032 0 out_032 vdda 0 comparator
+X060 inp_060 inn ibias_060 0 out_060 vdda 0 comparator
+X090 inp_090 inn ibias_090 0 out_090 vdda 0 comparator
+X120 inp_120 inn ibias_120 0 out_120 vdda 0 comparator
+X148 inp_148 inn ibias_148 0 out_148 vdda 0 comparator
 Xdown_032 out_032 comp_032 vddd 0 level_down
 Xdown_060 out_060 comp_060 vddd 0 level_down
 Xdown_090 out_090 comp_090 vddd 0 level_down

@@ -2,20 +2,22 @@
 .include $ROOT/benches/analog_top.sp
 
 * frame timing
-* tstart is the edge that begins cycle 286. Sample and reset are high for
-* cycles 286 to 2, cycle 3 is idle and charge runs from cycle 4 to 285.
+* tstart is the edge that begins cycle 285. Sample is high for cycles 285
+* to 0 and reset for cycles 285 to 2, cycle 3 is idle and charge runs from
+* cycle 4 to 284.
 .param tclk=50n
 .param tstart=100n
 .param tedge=1n
-.param tsample_end={tstart+5*tclk}
-.param tcharge={tstart+6*tclk}
+.param tsample_end={tstart+4*tclk}
+.param treset_end={tstart+6*tclk}
+.param tcharge={tstart+7*tclk}
 .param tstop={tstart+288*tclk}
 .csparam tsample_end={tsample_end}
 .csparam tcharge={tcharge}
 .csparam tstop={tstop}
 
 * vin moves 10 ns after the hold instant. The input-side switch conducts
-* until the charge edge, so through cycle 3 the hold-side switch alone
+* until the charge edge, so through cycles 1 to 3 the hold-side switch alone
 * keeps vin off the hold.
 .param step_delay=10n
 .param tstep={tsample_end+step_delay}

@@ -29,7 +29,7 @@ RHOLD hold_source hold 1k
 * ramp with its loads, filter bypass open
 XRAMP iref charge_h charge_hb 0 vdda vstart vramp icomp vdda 0 ramp
 XRESET vramp vstart reset_h 0 ramp_reset
-XCOMP hold vramp icomp comp_h vdda 0 comparator
+XCOMP hold vramp icomp 0 comp_h vdda 0 comparator
 XDOWN comp_h comp vddd 0 level_down
 
 * wire loads

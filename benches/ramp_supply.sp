@@ -16,7 +16,7 @@ VHOLD hold_source 0 1.6
 RHOLD hold_source hold 1k
 XRAMP iref charge_h charge_hb 0 vdda vstart vramp icomp vdda 0 ramp
 XRESET vramp vstart reset_h 0 ramp_reset
-XCOMP hold inn icomp comp_h vdda 0 comparator
+XCOMP hold inn icomp 0 comp_h vdda 0 comparator
 XDOWN comp_h comp vddd 0 level_down
 XWRAMP vramp 0 cparasitic c=20f
 XWCOMP comp_h 0 cparasitic c=5f

@@ -6,17 +6,19 @@
 .include $ROOT/benches/analog_top.sp
 
 * frame timing
-* Clock edges fall on tstart + k tclk. Edge 0 begins cycle 286 of the frame
-* before, where charge falls and sample and reset rise. Sample and reset
-* fall at edge 5 (cycle 3), charge rises at edge 6 (charge edge 0), and the
-* last decision sees the comparator as it stood at charge edge 281.
+* Clock edges fall on tstart + k tclk. Edge 0 begins cycle 285 of the frame
+* before, where charge falls and sample and reset rise. Sample falls at
+* edge 4 (cycle 1), reset at edge 6 (cycle 3), charge rises at edge 7
+* (charge edge 0), and the last decision sees the comparator as it stood
+* at charge edge 281.
 .param tclk=50n
 .param tstart=100n
 .param tedge=1n
-.param tsample_end={tstart+5*tclk}
-.param tcharge={tstart+6*tclk}
-.param tlast={tstart+287*tclk}
-.param tstop={tstart+290*tclk}
+.param tsample_end={tstart+4*tclk}
+.param treset_end={tstart+6*tclk}
+.param tcharge={tstart+7*tclk}
+.param tlast={tstart+288*tclk}
+.param tstop={tstart+291*tclk}
 .csparam tcharge={tcharge}
 .csparam tlast={tlast}
 .csparam tstop={tstop}
@@ -29,7 +31,7 @@ XTOP top_src sample_in reset_in charge_in comp_top vdda vddd analog_copy
 
 * Each hold starts at the other end of the span and each ramp at the top of
 * a previous ramp, still charging until the frame starts, so sampling and
-* reset settle from a full step within the frame's own five cycles.
+* reset settle from a full step within the frame's own four and six cycles.
 .ic v(xbottom.xadc.hold)=1.5 v(xtop.xadc.hold)=0.3
 + v(xbottom.xadc.vramp)=1.75 v(xtop.xadc.vramp)=1.75
 

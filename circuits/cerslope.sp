@@ -13,7 +13,7 @@ XUPB bypass bypass_h bypass_hb vdda vddd vss level_up
 XTH vin hold sample_h sample_hb charge_h vstart vdda vss th
 XRAMP iref charge_h charge_hb bypass_h bypass_hb vstart vramp icomp vdda vss ramp
 XRESET vramp vstart reset_h vss ramp_reset
-XCOMP hold vramp icomp comp_h vdda vss comparator
+XCOMP hold vramp icomp sample_h comp_h vdda vss comparator
 XDOWN comp_h comp vddd vss level_down
 
 * wire loads

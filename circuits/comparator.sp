@@ -1,5 +1,5 @@
 * cerslope comparator
-.subckt comparator inp inn ibias out vdda vss
+.subckt comparator inp inn ibias sample_h out vdda vss
 
 * bias from the 1.875 uA at ibias
 * long NMOS pair for an accurate 1:1 copy into the PMOS diode
@@ -16,11 +16,24 @@ XCB ibias vss cap_cmim w=18u l=18u
 * tail, five units for about 10 uA
 * the low saturation voltage of the unit keeps the tail working with 1.75 V
 * at the inputs on a 3.0 V supply
-XMT1 tail pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XMT2 tail pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XMT3 tail pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XMT4 tail pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XMT5 tail pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XMT1 tail_units pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XMT2 tail_units pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XMT3 tail_units pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XMT4 tail_units pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XMT5 tail_units pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+
+* tail switch and steer
+* While sample_h is high the tail current bypasses the pair into the diode
+* side of the load, so the pair carries no current at the hold instant for
+* any input. A pair that conducts then leaves a channel under the hold
+* device for an input at the ramp start, and later forms one for every
+* other input, which bends the transfer by about 1 LSB.
+* The steer keeps the load and both gain nodes where they sit while the
+* ramp is far below the input. For an input at the ramp start the first
+* stage still rings for about 100 ns after the hold instant, which is why
+* sample ends three cycles before the charge edge.
+XMTS tail sample_h tail_units vdda sg13_hv_pmos w=4u l=0.45u ng=1
+XMTD tail_units sample_h mirror vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * input pair
 * The ramp drives the diode side of the load. Its drain then sits on a
@@ -30,13 +43,14 @@ XMT5 tail pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
 * which gives the pair more drain headroom.
 * 44 um2 a side for 0.68 mV of threshold sigma. The pair is kept at that
 * size because the hold device's gate charge and its overlap to the first
-* node lift a 2 pF hold by about 6.5 mV as the ramp nears the trip, and
-* that grows with the device's area. W/L of 44 puts it near weak inversion.
+* node lift a 2 pF hold by 5 to 9 mV before the decision, and that grows
+* with the device's area. W/L of 44 puts it near weak inversion.
 XM1 mirror inn tail vdda sg13_hv_pmos w=44u l=1u ng=4
-* The pedestal comes from this device. Being 0.15 um longer raises its
-* threshold, a term that falls with temperature. Being 7.5 % narrower than
-* its W/L would be adds a term that grows with temperature.
-XM2 first inp tail vdda sg13_hv_pmos w=46.8u l=1.15u ng=4
+* The pedestal comes from this device. Being 0.06 um longer raises its
+* threshold, a term that falls with temperature. Being 3 % narrower than
+* its W/L would be adds a term that grows with temperature. Together with
+* the kick they put a 0.30 V fall near the middle of its window.
+XM2 first inp tail vdda sg13_hv_pmos w=45.24u l=1.06u ng=4
 
 * mirror load
 * W/L of 1 sinks the whole tail current at about 1 V, which keeps the ramp

@@ -20,10 +20,11 @@ module cerslope_ctrl (
 );
 
   localparam int unsigned FRAME_LAST    = 287;
-  localparam int unsigned SAMPLE_FIRST  = 286;
-  localparam int unsigned SAMPLE_LAST   = 2;
+  localparam int unsigned SAMPLE_FIRST  = 285;
+  localparam int unsigned SAMPLE_LAST   = 0;
+  localparam int unsigned RESET_LAST    = 2;
   localparam int unsigned CHARGE_FIRST  = 4;
-  localparam int unsigned CHARGE_LAST   = 285;
+  localparam int unsigned CHARGE_LAST   = 284;
   localparam int unsigned LATENCY       = 2;
   localparam logic [8:0]  NO_CROSSING   = 9'd511;
 
@@ -50,11 +51,14 @@ module cerslope_ctrl (
       upcoming <= upcoming + 9'd1;
 
   // phases
-  // Sample and reset take the two cycles after charge edge 281, which no
-  // decision reads, and the first three of the next frame.
-  logic in_sample;
+  // Sample and reset start at charge edge 281, whose comparator sample is
+  // the last that a decision reads, and charge ends there. The comparator is
+  // off while sampling and needs three cycles to settle before the next
+  // charge edge, so sample ends two cycles before reset.
+  logic in_sample, in_reset;
 
   assign in_sample = upcoming <= 9'(SAMPLE_LAST) || upcoming >= 9'(SAMPLE_FIRST);
+  assign in_reset  = upcoming <= 9'(RESET_LAST) || upcoming >= 9'(SAMPLE_FIRST);
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
@@ -63,7 +67,7 @@ module cerslope_ctrl (
       charge <= 1'b0;
     end else begin
       sample <= in_sample;
-      reset  <= in_sample;
+      reset  <= in_reset;
       charge <= upcoming >= 9'(CHARGE_FIRST) && upcoming <= 9'(CHARGE_LAST);
     end
 

@@ -31,7 +31,7 @@ module tb_cerslope_ctrl;
 
   // frame checker
   // The third edge after rst_n rises must begin cycle 0 of the first frame.
-  // Sample and reset of a frame after the first begin at cycle 286 of the
+  // Sample and reset of a frame after the first begin at cycle 285 of the
   // frame before. The first frame keeps the bias bypass closed up to its
   // cycle 287 and raises no valid.
   logic       released = 1'b0;
@@ -59,11 +59,11 @@ module tb_cerslope_ctrl;
           || valid !== 1'b0 || {over, code} !== held)
         fail("reset state");
     end else begin
-      if (sample !== (cycle <= 2 || cycle >= 286))
+      if (sample !== (cycle <= 0 || cycle >= 285))
         fail($sformatf("sample in cycle %0d", cycle));
-      if (reset !== (cycle <= 2 || cycle >= 286))
+      if (reset !== (cycle <= 2 || cycle >= 285))
         fail($sformatf("reset in cycle %0d", cycle));
-      if (charge !== (cycle >= 4 && cycle <= 285))
+      if (charge !== (cycle >= 4 && cycle <= 284))
         fail($sformatf("charge in cycle %0d", cycle));
       if (bypass !== (frame == 0 && cycle < FRAME - 1))
         fail($sformatf("bypass in frame %0d cycle %0d", frame, cycle));
@@ -146,7 +146,8 @@ module tb_cerslope_ctrl;
     run_case("fall_j130",       1, at_j(130),            NONE,     NONE,       128);
     run_case("fall_j283",       1, at_j(283),            NONE,     NONE,       281);
     run_case("low_all_frame",   0, NONE,                 NONE,     NONE,         0);
-    run_case("fall_in_sample",  1, 1 * PERIOD + 11ns,    NONE,     NONE,         0);
+    run_case("fall_in_sample",  1, 0 * PERIOD + 11ns,    NONE,     NONE,         0);
+    run_case("fall_in_wake",    1, 1 * PERIOD + 11ns,    NONE,     NONE,         0);
     run_case("fall_at_release", 1, 3 * PERIOD + 0.3ns,   NONE,     NONE,         0);
     run_case("fall_in_hold",    1, 3 * PERIOD + 20ns,    NONE,     NONE,         0);
     run_case("low_at_charge",   1, at_edge(0) - 3ns,     NONE,     NONE,         0);

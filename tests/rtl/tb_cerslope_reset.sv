@@ -78,7 +78,7 @@ module tb_cerslope_reset;
 
     // the first frame after the release, whose result is dropped, then the
     // second and the valid pulse that ends it; the comparator is unknown
-    // again through the second frame's sample and reset, from cycle 286
+    // again through the second frame's sample and reset, from cycle 285
     edges(6);
     charge_phase();
     edges(5);
