@@ -199,3 +199,42 @@ def span_ends(time, bottom, top, threshold, charge_edge, last_edge):
     except MeasureError:
         top_fall = time[-1]
     return {"bottom_ns": (bottom_fall - charge_edge) * 1e9, "top_ns": (last_edge - top_fall) * 1e9}
+
+
+def falls_after(time, waves, threshold, charge_edge):
+    """Fall of each comparator after the charge edge, in seconds from that edge.
+
+    A comparator that is already low at the charge edge clipped its input, and one that
+    never falls was not crossed, and neither gives a point of the transfer.
+    """
+    time = np.asarray(time, float)
+    if not time[0] < charge_edge < time[-1]:
+        raise MeasureError("the charge edge is not inside the record")
+    falls = []
+    for index, wave in enumerate(waves):
+        if np.interp(charge_edge, time, wave) <= threshold:
+            raise MeasureError(f"comparator {index} is already low when charge starts")
+        try:
+            falls.append(crossing(time, wave, threshold, rising=False, after=charge_edge) - charge_edge)
+        except MeasureError:
+            raise MeasureError(f"comparator {index} never falls after the charge edge") from None
+    return np.array(falls)
+
+
+def end_point_inl(vin, fall):
+    """Distance of each fall from the line through the first and last points, in LSB of the input.
+
+    This is the user's two-point fit at the ends of the span, so the inputs must run from
+    SPAN_LOW to SPAN_HIGH.
+    """
+    vin, fall = np.asarray(vin, float), np.asarray(fall, float)
+    if vin.size < 3 or vin.size != fall.size:
+        raise MeasureError(f"{vin.size} inputs and {fall.size} falls")
+    if np.any(np.diff(vin) <= 0):
+        raise MeasureError("the inputs do not rise")
+    if abs(vin[0] - SPAN_LOW) > 1e-9 or abs(vin[-1] - SPAN_HIGH) > 1e-9:
+        raise MeasureError("the inputs do not start and end at the ends of the span")
+    gain = (fall[-1] - fall[0]) / (vin[-1] - vin[0])
+    if not gain > 0:
+        raise MeasureError("the 1.50 V fall is not later than the 0.30 V fall")
+    return (fall - fall[0] - gain * (vin - vin[0])) / gain / LSB

@@ -4,8 +4,8 @@ import os
 import sys
 from pathlib import Path
 
-from .measure import (LSB, MeasureError, NO_CROSSING, ramp_fit, read_columns, read_numbers, read_results,
-                      slope_change_pct, span_ends, spread)
+from .measure import (LSB, MeasureError, NO_CROSSING, end_point_inl, falls_after, ramp_fit, read_columns,
+                      read_numbers, read_results, slope_change_pct, span_ends, spread)
 
 CLOCK_PERIOD = 50e-9
 IREF = 0.9375e-6
@@ -14,6 +14,10 @@ READOUT_THRESHOLD = 0.5
 # input of each frame of the convert bench, in order
 CONVERT_INPUTS = [("150", 1.50), ("030", 0.30), ("045", 0.45), ("090", 0.90), ("135", 1.35)]
 RIPPLE_FRAMES = 4
+
+# every input of the transfer bench's groups, each run holding the two ends and four of them
+TRANSFER_INPUTS = [0.30, 0.31, 0.32, 0.33, 0.34, 0.35] + [round(0.1 * step, 1) for step in range(4, 16)]
+TRANSFER_COPIES = 6
 
 
 def ramp_figures(folder, name):
@@ -38,7 +42,17 @@ def ramp_supply(folder):
             "slope_change_pct": slope_change_pct(low["slope"], high["slope"])}
 
 
+def settled_operating_point(folder):
+    """Refuse a run whose operating point fell back to a transient one, which can leave a wrong state."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such file")
+    if "transient op started" in log.read_text().lower():
+        raise MeasureError("the operating point failed and fell back to a transient one")
+
+
 def results(folder, expected):
+    settled_operating_point(folder)
     table = read_columns(folder / "results.txt", 11)
     found = read_results(table[0], table[1], table[2], table[3:], READOUT_THRESHOLD)
     if len(found) != expected:
@@ -63,14 +77,32 @@ def ripple(folder):
 
 
 def span(folder):
+    settled_operating_point(folder)
     edges = read_numbers(folder / "span_edges.txt", 2)
     table = read_columns(folder / "span.txt", 4)
     threshold = float(table[1].mean()) / 2
     return span_ends(table[0], table[2], table[3], threshold, *edges)
 
 
+def transfer(folder):
+    settled_operating_point(folder)
+    (edge,) = read_numbers(folder / "transfer_edge.txt", 1)
+    inputs = read_numbers(folder / "transfer_inputs.txt", TRANSFER_COPIES)
+    table = read_columns(folder / "transfer.txt", 2 + TRANSFER_COPIES)
+    threshold = float(table[1].mean()) / 2
+    falls = falls_after(table[0], table[2:], threshold, edge)
+    inl = end_point_inl(inputs, falls)
+    figures = {}
+    for vin, fall, error in zip(inputs, falls, inl):
+        label = f"{round(vin * 100):03d}"
+        figures[f"fall_{label}_ns"] = fall * 1e9
+        figures[f"inl_{label}_lsb"] = error
+    figures["inl_lsb"] = float(abs(inl).max())
+    return figures
+
+
 BENCHES = {"ramp_inl": ramp_inl, "ramp_supply": ramp_supply, "convert": convert, "ripple": ripple,
-           "span": span}
+           "span": span, "transfer": transfer}
 
 
 def main(arguments):

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from cerslope import post
-from cerslope.measure import (LSB, MeasureError, crossing, last_crossing, ramp_fit, read_columns, read_numbers,
-                              read_results, slope_change_pct, span_ends, spread)
+from cerslope.measure import (LSB, MeasureError, crossing, end_point_inl, falls_after, last_crossing, ramp_fit,
+                              read_columns, read_numbers, read_results, slope_change_pct, span_ends, spread)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -155,10 +155,15 @@ def test_spread_either_order():
 
 # post scripts
 
-def write_results(folder, codes):
+SETTLED_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+FALLBACK_LOG = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+
+
+def write_results(folder, codes, log=SETTLED_LOG):
     time, valid, over, bits = digital_run(codes)
     table = np.vstack([time, valid, over, bits]).T
     np.savetxt(folder / "results.txt", table)
+    (folder / "run.log").write_text(log)
 
 
 def test_convert_figures(tmp_path):
@@ -171,6 +176,19 @@ def test_convert_figures(tmp_path):
 def test_convert_needs_every_frame(tmp_path):
     write_results(tmp_path, [0, 32, 128, 224])
     with pytest.raises(MeasureError, match="4 conversions"):
+        post.convert(tmp_path)
+
+
+def test_convert_refuses_a_transient_operating_point(tmp_path):
+    write_results(tmp_path, [262, 0, 32, 128, 224], log=FALLBACK_LOG)
+    with pytest.raises(MeasureError, match="transient"):
+        post.convert(tmp_path)
+
+
+def test_convert_needs_the_run_log(tmp_path):
+    write_results(tmp_path, [262, 0, 32, 128, 224])
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(MeasureError, match="run.log"):
         post.convert(tmp_path)
 
 
@@ -286,10 +304,17 @@ def test_last_crossing_picks_the_latest():
         last_crossing(time, volts, 0.5, 0.2)
 
 
-def write_span(folder, bottom_falls, top_falls, edges="3e-07 1.435e-05"):
+def write_span(folder, bottom_falls, top_falls, edges="3e-07 1.435e-05", log=SETTLED_LOG):
     time, bottom, top = span_record(bottom_falls, top_falls)
     np.savetxt(folder / "span.txt", np.vstack([time, np.full_like(time, 1.2), bottom, top]).T)
     (folder / "span_edges.txt").write_text(edges + "\n")
+    (folder / "run.log").write_text(log)
+
+
+def test_post_span_refuses_a_transient_operating_point(tmp_path):
+    write_span(tmp_path, [CHARGE_EDGE + 45e-9], [LAST_EDGE - 230e-9], log=FALLBACK_LOG)
+    with pytest.raises(MeasureError, match="transient"):
+        post.span(tmp_path)
 
 
 def test_post_span_figures(tmp_path):
@@ -309,3 +334,133 @@ def test_post_span_refuses_bad_edges(tmp_path, edges):
 def test_read_numbers_needs_the_file(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         read_numbers(tmp_path / "span_edges.txt", 2)
+
+
+# transfer after the end-point fit
+
+# 1 LSB of input is one 50 ns clock of a nominal ramp
+NS_PER_VOLT = 50e-9 / LSB
+
+
+def ideal_falls(vin, offset=75e-9):
+    return offset + NS_PER_VOLT * (np.asarray(vin) - 0.3)
+
+
+def test_straight_transfer_has_no_inl():
+    vin = np.array(post.TRANSFER_INPUTS)
+    assert np.max(np.abs(end_point_inl(vin, ideal_falls(vin)))) < 1e-9
+
+
+def test_gain_and_offset_are_removed():
+    vin = np.array(post.TRANSFER_INPUTS)
+    assert np.max(np.abs(end_point_inl(vin, 1.07 * ideal_falls(vin, 140e-9)))) < 1e-9
+
+
+def test_low_end_point_moves_the_whole_line():
+    # a 0.30 V fall one clock early leaves every other input late by one LSB, less its share of the span
+    vin = np.array(post.TRANSFER_INPUTS)
+    falls = ideal_falls(vin)
+    falls[0] -= 50e-9
+    inl = end_point_inl(vin, falls)
+    gain = (falls[-1] - falls[0]) / 1.2
+    expected = 50e-9 * (1.5 - vin) / 1.2 / gain / LSB
+    assert inl[0] == pytest.approx(0, abs=1e-9)
+    assert inl[1:] == pytest.approx(expected[1:], rel=1e-6)
+    assert inl[6] == pytest.approx(0.92, abs=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bow_in_either_direction(sign):
+    vin = np.array(post.TRANSFER_INPUTS)
+    bow = sign * 20e-9 * (vin - 0.3) * (1.5 - vin) / 0.36
+    inl = end_point_inl(vin, ideal_falls(vin) + bow)
+    assert inl[vin == 0.9][0] == pytest.approx(sign * 0.4, rel=0.01)
+
+
+@pytest.mark.parametrize("vin", [[0.3, 0.9], [0.31, 0.9, 1.5], [0.3, 0.9, 1.4], [0.3, 1.0, 0.9, 1.5]])
+def test_transfer_inputs_must_span_in_order(vin):
+    with pytest.raises(MeasureError):
+        end_point_inl(vin, ideal_falls(vin))
+
+
+def test_transfer_falling_with_input_is_refused():
+    vin = np.array([0.3, 0.9, 1.5])
+    with pytest.raises(MeasureError):
+        end_point_inl(vin, ideal_falls(vin)[::-1])
+
+
+def test_falls_after_the_charge_edge():
+    time_a, first = comparator([CHARGE_EDGE + 75e-9])
+    time_b, second = comparator([CHARGE_EDGE + 2e-6], rises=[CHARGE_EDGE - 100e-9], start_high=False)
+    time = np.union1d(time_a, time_b)
+    waves = [np.interp(time, time_a, first), np.interp(time, time_b, second)]
+    falls = falls_after(time, waves, 0.6, CHARGE_EDGE)
+    assert falls == pytest.approx([75e-9, 2e-6], abs=1e-12)
+
+
+def test_comparator_low_at_the_charge_edge_is_refused():
+    time, wave = comparator([CHARGE_EDGE - 10e-9])
+    with pytest.raises(MeasureError, match="already low"):
+        falls_after(time, [wave], 0.6, CHARGE_EDGE)
+
+
+def test_comparator_that_never_falls_is_refused():
+    time, wave = comparator([])
+    with pytest.raises(MeasureError, match="never falls"):
+        falls_after(time, [wave], 0.6, CHARGE_EDGE)
+
+
+GROUP = [0.30, 0.33, 0.50, 0.90, 1.30, 1.50]
+
+
+def write_transfer(folder, falls, inputs=GROUP, edge="3e-07", log=SETTLED_LOG):
+    records = [comparator([CHARGE_EDGE + fall]) for fall in falls]
+    time = np.unique(np.concatenate([record[0] for record in records]))
+    columns = [time, np.full_like(time, 1.2)] + [np.interp(time, *record) for record in records]
+    np.savetxt(folder / "transfer.txt", np.vstack(columns).T)
+    (folder / "transfer_edge.txt").write_text(edge + "\n")
+    (folder / "transfer_inputs.txt").write_text(" ".join(f"{vin:g}" for vin in inputs) + "\n")
+    (folder / "run.log").write_text(log)
+
+
+def test_post_transfer_figures(tmp_path):
+    vin = np.array(GROUP)
+    falls = ideal_falls(vin)
+    falls[vin == 0.5] += 10e-9
+    write_transfer(tmp_path, falls)
+    figures = post.transfer(tmp_path)
+    assert figures["fall_050_ns"] == pytest.approx(falls[vin == 0.5][0] * 1e9, abs=1e-3)
+    assert figures["inl_050_lsb"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["inl_lsb"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["inl_030_lsb"] == 0
+    assert "inl_031_lsb" not in figures
+
+
+def test_post_transfer_worst_of_either_sign(tmp_path):
+    vin = np.array(GROUP)
+    falls = ideal_falls(vin)
+    falls[1] -= 5e-9
+    falls[3] += 8e-9
+    write_transfer(tmp_path, falls)
+    assert post.transfer(tmp_path)["inl_lsb"] == pytest.approx(0.16, abs=1e-3)
+    falls[1] -= 10e-9
+    write_transfer(tmp_path, falls)
+    assert post.transfer(tmp_path)["inl_lsb"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_post_transfer_needs_every_column(tmp_path):
+    write_transfer(tmp_path, ideal_falls(GROUP)[:-1])
+    with pytest.raises(MeasureError, match="columns"):
+        post.transfer(tmp_path)
+
+
+def test_post_transfer_needs_its_inputs(tmp_path):
+    write_transfer(tmp_path, ideal_falls(GROUP), inputs=GROUP[:-1])
+    with pytest.raises(MeasureError, match="numbers"):
+        post.transfer(tmp_path)
+
+
+def test_post_transfer_refuses_a_transient_operating_point(tmp_path):
+    write_transfer(tmp_path, ideal_falls(GROUP), log=FALLBACK_LOG)
+    with pytest.raises(MeasureError, match="transient"):
+        post.transfer(tmp_path)
