@@ -8,10 +8,10 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.interpolate import PchipInterpolator
 
-from .measure import LSB, NO_CROSSING, SPAN_HIGH, SPAN_LOW, MeasureError, ramp_residual
+from .measure import LSB, NO_CROSSING, SPAN_HIGH, SPAN_LOW, MeasureError, end_point_inl, ramp_residual
 
 CLOCK_PERIOD = 50e-9
-CHARGE_CLOCKS = 282
+CHARGE_CLOCKS = 281
 LAST_EDGE = 281
 BOLTZMANN = 1.380649e-23
 SWEEP_LOW = 0.29
@@ -97,20 +97,28 @@ def crossing_time(time, volts, level):
 # comparator and code
 
 class Comparator:
-    """Offset, delay and hold pedestal against common mode, linear between points and flat beyond."""
+    """Offset and delay against common mode, and the hold's shift at the decision against input.
 
-    def __init__(self, common_mode, offset, delay, pedestal, extra_delay=0.0):
+    The shift is the pedestal plus the comparator's kick, on its own grid of inputs. Every curve
+    is linear between points and flat beyond.
+    """
+
+    def __init__(self, common_mode, offset, delay, hold_input, hold_shift, extra_delay=0.0):
         self.common_mode = np.asarray(common_mode, float)
         self.offset = np.asarray(offset, float)
         self.delay = np.asarray(delay, float)
-        self.pedestal = np.asarray(pedestal, float)
+        self.hold_input = np.asarray(hold_input, float)
+        self.hold_shift = np.asarray(hold_shift, float)
         self.extra_delay = float(extra_delay)
-        finite("the comparator curves", self.common_mode, self.offset, self.delay, self.pedestal)
+        finite("the comparator curves", self.common_mode, self.offset, self.delay, self.hold_input,
+               self.hold_shift)
         if np.any(np.diff(self.common_mode) <= 0):
             raise ModelError("the comparator common modes do not rise")
+        if self.hold_input.size != self.hold_shift.size or np.any(np.diff(self.hold_input) <= 0):
+            raise ModelError("the held inputs do not rise or do not match their shifts")
 
     def held(self, vin):
-        return vin + np.interp(vin, self.common_mode, self.pedestal)
+        return vin + np.interp(vin, self.hold_input, self.hold_shift)
 
     def trip(self, vin):
         hold = self.held(vin)
@@ -122,6 +130,24 @@ class Comparator:
 
 def fall_time(time, volts, comparator, vin):
     return crossing_time(time, volts, comparator.trip(vin)) + comparator.fall_delay(vin)
+
+
+def end_point(vin, fall):
+    """INL of the falls after the user's end-point fit, in LSB, as the transfer bench reads its own."""
+    finite("the falls", vin, fall)
+    try:
+        return end_point_inl(vin, fall)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+
+
+def worst(values):
+    """Largest magnitude of a set of errors."""
+    values = np.asarray(values, float)
+    finite("the errors", values)
+    if values.size == 0:
+        raise ModelError("no errors to judge")
+    return float(np.max(np.abs(values)))
 
 
 def code_of_fall(fall, period=CLOCK_PERIOD, last_edge=LAST_EDGE):
@@ -231,8 +257,10 @@ def transfer_from(record):
     ramp, comp, figures = record["ramp"], record["comparator"], record["figures"]
     time, volts = integrate_ramp(ramp["v"], np.array(ramp["i_ua"]) * 1e-6, np.array(ramp["c_pf"]) * 1e-12,
                                  figures["start_v"])
+    hold = record["hold"]
+    shift = (np.array(hold["pedestal_mv"]) + np.array(hold["kick_mv"])) * 1e-3
     comparator = Comparator(comp["vcm"], np.array(comp["offset_mv"]) * 1e-3, np.array(comp["delay_ns"]) * 1e-9,
-                            np.array(comp["hold_pedestal_mv"]) * 1e-3, figures["level_down_ns"] * 1e-9)
+                            hold["vin"], shift, figures["level_down_ns"] * 1e-9)
     return time, volts, comparator
 
 

@@ -11,10 +11,18 @@ import numpy as np
 
 from . import model
 from .measure import LSB, NO_CROSSING, MeasureError, read_columns
+from .post import TRANSFER_INPUTS
 from .power import OSDI, ROOT, STDCELL, SUBCKT, expand, write_deck
 
 COMMON_MODES = [("032", 0.32), ("060", 0.60), ("090", 0.90), ("120", 1.20), ("148", 1.48)]
 CODE_INPUTS = [("030", 0.30), ("045", 0.45), ("090", 0.90), ("135", 1.35), ("150", 1.50)]
+HOLD_INPUTS = [("030", 0.30), ("031", 0.31), ("032", 0.32), ("035", 0.35), ("045", 0.45), ("060", 0.60),
+               ("090", 0.90), ("120", 1.20), ("150", 1.50)]
+HOLD_REPORTED = ["030", "090", "150"]
+HOLD_SETTLE = 5e-9
+HOLD_CHARGE = 550e-9
+HOLD_RAMP_START, HOLD_RAMP_TOP = 0.3, 1.6
+HOLD_RAMP_SLOPE = LSB / model.CLOCK_PERIOD
 FORCE_LOW, FORCE_HIGH, FORCE_STEP = 0.2, 1.75, 0.01
 SWEEP_RATE = 0.1e6
 MID_SCALE = 0.9
@@ -53,7 +61,7 @@ VHOLD hold_source 0 1.9
 RHOLD hold_source hold 1k
 XRAMP iref charge_h charge_hb 0 vdda vstart vramp icomp vdda 0 ramp
 XRESET vramp vstart reset_h 0 ramp_reset
-XCOMP hold vramp icomp comp_h vdda 0 comparator
+XCOMP hold vramp icomp 0 comp_h vdda 0 comparator
 XDOWN comp_h comp vddd 0 level_down
 XWRAMP vramp 0 cparasitic c=20f
 XWCOMP comp_h 0 cparasitic c=5f
@@ -128,7 +136,7 @@ VDDD vddd 0 {vddd}
 IBIAS vdda ibias 1.875u
 VINP inp 0 0.9
 VINN inn 0 dc 0.9 ac 1
-XCOMP inp inn ibias comp_h vdda 0 comparator
+XCOMP inp inn ibias 0 comp_h vdda 0 comparator
 XWCOMP comp_h 0 cparasitic c=5f
 .option sparse
 .control
@@ -176,12 +184,14 @@ end
 .end
 """
 
-# five held inputs, each with the comparator's input as its load, sampled with real edges
-# Charge rises one cycle after the hold instant, as in the frame, and moves the switches' middle
-# node to vstart before the measure.
-# The 0.32 V comparator sits a few mV from its trip, so the operating point needs the same
-# gmin stepping and 10 GOhm shunts as the comparator delay bench.
-HOLD_PEDESTAL = """* cerslope model: track-and-hold pedestal
+# held inputs, each on its own 2 pF with a comparator as its load, sampled with real edges
+# Charge rises three cycles after the hold instant, as in the frame, and the ramp rises from there at
+# the nominal slope. The pedestal is read just after the hold instant (HOLD_SETTLE), and the kick
+# is what the hold gains from then until its comparator decides.
+# Every comparator has its own 1 kOhm to the ramp source. Nine tails switching on behind one
+# resistor lifted vramp by 60 mV at the hold instant, where the ramp array would hold it.
+# There is no rshunt here, because 10 GOhm would drain a held 1.5 V by about 1 mV over the ramp.
+HOLD_KICK = """* cerslope model: track-and-hold pedestal and comparator kick
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
 VSAMPLE sample_source 0 PWL(0 {vddd} 400n {vddd} 401n 0)
@@ -190,20 +200,35 @@ XBUF1 sample_y sample_in vddd 0 sg13g2_buf_1
 XUP sample_y sample_h sample_hb vdda vddd 0 level_up
 XWSH sample_h 0 cparasitic c=5f
 XWSHB sample_hb 0 cparasitic c=5f
-VCHARGE charge_source 0 PWL(0 0 450n 0 451n {vddd})
+VCHARGE charge_source 0 PWL(0 0 {charge} 0 {charge_done} {vddd})
 RCHARGE charge_source charge_in 100
 XBUF2 charge_y charge_in vddd 0 sg13g2_buf_1
 XUPC charge_y charge_h charge_hb vdda vddd 0 level_up
 VSTART vstart_source 0 0.3
 RSTART vstart_source vstart 1k
-VRAMP ramp_source 0 0.3
-RRAMP ramp_source vramp 1k
+VRAMP ramp_source 0 PWL(0 {ramp_start} {charge} {ramp_start} {ramp_end} {ramp_top})
 {blocks}
-.option noopiter rshunt=1e10
 .control
 set num_threads=1
-tran 1n 600n
+tran 1n {ramp_end} 0 2n
+let failed = 0
+
+* hold instant and charge edge
+let instant = -1
+meas tran instant when v(sample_h)={half} fall=1
+let charge_edge = -1
+meas tran charge_edge when v(charge_h)={half} rise=1
+if instant < 0 or charge_edge < 0
+  echo "error: no hold instant or charge edge"
+  quit 1
+end
+let settle = instant + {settle}
+
 {measures}
+if failed > 0
+  quit 1
+end
+{figures}
 .endc
 .end
 """
@@ -212,13 +237,34 @@ HOLD_BLOCK = """V{point} source_{point} 0 {volts}
 R{point} source_{point} vin_{point} 1k
 XTH{point} vin_{point} hold_{point} sample_h sample_hb charge_h vstart vdda 0 th
 I{point} vdda ibias_{point} 1.875u
-XCOMP{point} hold_{point} vramp ibias_{point} comp_{point} vdda 0 comparator
+RRAMP{point} ramp_source vramp_{point} 1k
+XCOMP{point} hold_{point} vramp_{point} ibias_{point} sample_h comp_{point} vdda 0 comparator
 XWHOLD{point} hold_{point} 0 cparasitic c=10f
 """
 
-HOLD_MEASURE = """meas tran held_{point} find v(hold_{point}) at=550n
-let pedestal = (held_{point} - {volts}) * 1e3
+# We take the comparator's last fall as its decision and require it after the charge edge. The
+# comparators of the lowest inputs wake up at the hold instant and may ring low for a while before
+# the charge edge, so a first fall could find that instead.
+HOLD_MEASURE = """* held input {point}
+let settled_{point} = -1
+meas tran settled_{point} find v(hold_{point}) at=settle
+let decide_{point} = -1
+meas tran decide_{point} when v(comp_{point})={half} fall=last
+let decided_{point} = -1
+meas tran decided_{point} find v(hold_{point}) at=decide_{point}
+let final_{point} = {vdd}
+meas tran final_{point} find v(comp_{point}) at={final}
+if settled_{point} < 0 or decided_{point} < 0 or decide_{point} < charge_edge or final_{point} > {half}
+  echo "error: no pedestal or decision on the ramp for held input {point}"
+  let failed = failed + 1
+end
+
+"""
+
+HOLD_FIGURE = """let pedestal = (settled_{point} - {volts}) * 1e3
 echo "pedestal_{point}_mv = $&pedestal"
+let kick = (decided_{point} - settled_{point}) * 1e3
+echo "kick_{point}_mv = $&kick"
 """
 
 # held node with the switch open, kept at its level by 10 GOhm for the operating point
@@ -234,7 +280,7 @@ IPROBE 0 hold dc 0 ac 1
 XTH vin hold sample_h sample_hb charge_h vstart vdda 0 th
 IBIAS vdda ibias 1.875u
 VRAMP vramp 0 0.3
-XCOMP hold vramp ibias comp_h vdda 0 comparator
+XCOMP hold vramp ibias sample_h comp_h vdda 0 comparator
 XWHOLD hold 0 cparasitic c=10f
 .control
 set num_threads=1
@@ -253,7 +299,7 @@ VRAMP ramp 0 PWL(0 {ramp_low} 1.0667u {ramp_high})
 RRAMP ramp inn 1k
 VINP inp 0 0.9
 IBIAS vdda ibias 1.875u
-XCOMP inp inn ibias comp_h vdda 0 comparator
+XCOMP inp inn ibias 0 comp_h vdda 0 comparator
 XDOWN comp_h comp vddd 0 level_down
 XBUF logic comp vddd 0 sg13g2_buf_1
 XWCOMP comp_h 0 cparasitic c=5f
@@ -396,12 +442,6 @@ def comparator_points(runner, defined):
     delay = np.array([figures[f"delay_{label}_ns"] for label, _ in COMMON_MODES])
     offset = np.array([figures[f"offset_{label}_mv"] for label, _ in COMMON_MODES])
 
-    blocks = "".join(HOLD_BLOCK.format(point=label, volts=volts) for label, volts in COMMON_MODES)
-    measures = "".join(HOLD_MEASURE.format(point=label, volts=volts) for label, volts in COMMON_MODES)
-    log = runner.run("hold_pedestal", runner.format(HOLD_PEDESTAL, blocks=blocks, measures=measures), stdcell=True)
-    figures = parse_figures(log, [f"pedestal_{label}_mv" for label, _ in COMMON_MODES], "hold_pedestal")
-    pedestal = np.array([figures[f"pedestal_{label}_mv"] for label, _ in COMMON_MODES])
-
     log = runner.run("hold_c", runner.format(HOLD_C))
     hold = parse_figures(log, ["c_hold_pf"], "hold_c")["c_hold_pf"]
 
@@ -411,7 +451,30 @@ def comparator_points(runner, defined):
     level = parse_figures(log, ["level_down_ns"], "level_delay")["level_down_ns"]
     if not 0 < level < 20:
         raise BenchError(f"level_delay: level_down delay of {level:.3g} ns")
-    return delay, offset, pedestal, hold, level
+    return delay, offset, hold, level
+
+
+def hold_curves(log):
+    """Pedestal and kick of every held input from the hold_kick log, in mV."""
+    names = [f"{kind}_{label}_mv" for kind in ("pedestal", "kick") for label, _ in HOLD_INPUTS]
+    figures = parse_figures(log, names, "hold_kick")
+    pedestal = np.array([figures[f"pedestal_{label}_mv"] for label, _ in HOLD_INPUTS])
+    kick = np.array([figures[f"kick_{label}_mv"] for label, _ in HOLD_INPUTS])
+    return pedestal, kick
+
+
+def hold_kick(runner):
+    half = runner.vdd / 2
+    ramp_end = HOLD_CHARGE + (HOLD_RAMP_TOP - HOLD_RAMP_START) / HOLD_RAMP_SLOPE
+    blocks = "".join(HOLD_BLOCK.format(point=label, volts=volts) for label, volts in HOLD_INPUTS)
+    measures = "".join(HOLD_MEASURE.format(point=label, half=half, vdd=runner.vdd, final=ramp_end - 10e-9)
+                       for label, _ in HOLD_INPUTS)
+    figures = "".join(HOLD_FIGURE.format(point=label, volts=volts) for label, volts in HOLD_INPUTS)
+    log = runner.run("hold_kick", runner.format(HOLD_KICK, blocks=blocks, measures=measures, figures=figures,
+                                                half=half, settle=HOLD_SETTLE, charge=HOLD_CHARGE,
+                                                charge_done=HOLD_CHARGE + 1e-9, ramp_start=HOLD_RAMP_START,
+                                                ramp_end=ramp_end, ramp_top=HOLD_RAMP_TOP), stdcell=True)
+    return hold_curves(log)
 
 
 def comparator_noise(runner, offset):
@@ -495,7 +558,8 @@ def evaluate(folder, header, netlist, pdk, vdd, vddd, temperature, corner):
     # block simulations
     grid, current, capacitance = ramp_curves(runner)
     tran_time, tran_volts, ramp_figures = transistor_ramp(runner, defined)
-    delay, offset, pedestal, c_hold, level_down = comparator_points(runner, defined)
+    delay, offset, c_hold, level_down = comparator_points(runner, defined)
+    pedestal, kick = hold_kick(runner)
     comp_squares, comp_figures = comparator_noise(runner, offset)
     frequency, noisy, quiet, gate, rhigh_values = ramp_noise(runner)
 
@@ -508,9 +572,15 @@ def evaluate(folder, header, netlist, pdk, vdd, vddd, temperature, corner):
 
     # codes
     common = np.array([volts for _, volts in COMMON_MODES])
-    comparator = model.Comparator(common, offset * 1e-3, delay * 1e-9, pedestal * 1e-3, level_down * 1e-9)
+    held = np.array([volts for _, volts in HOLD_INPUTS])
+    comparator = model.Comparator(common, offset * 1e-3, delay * 1e-9, held, (pedestal + kick) * 1e-3,
+                                  level_down * 1e-9)
     sweep = model.code_sweep(time, volts, comparator)
     codes = {label: int(model.convert(time, volts, comparator, [vin])[0]) for label, vin in CODE_INPUTS}
+
+    # transfer after the end-point fit
+    transfer_vin = np.array(TRANSFER_INPUTS)
+    transfer_inl = model.end_point(transfer_vin, model.fall_time(time, volts, comparator, transfer_vin))
 
     # noise
     def capacitance_at(level):
@@ -527,6 +597,7 @@ def evaluate(folder, header, netlist, pdk, vdd, vddd, temperature, corner):
     change, loud_uv, silent_uv = rhigh_change(frequency, noisy, quiet, mid_fall, capacitance_at(mid_trip))
     ramp_uv = loud_uv * 1e6
 
+    position = {label: index for index, (label, _) in enumerate(HOLD_INPUTS)}
     figures = {
         "inl_mv": model_inl["inl"] * 1e3,
         "inl_agreement_lsb": agreement / LSB,
@@ -536,6 +607,9 @@ def evaluate(folder, header, netlist, pdk, vdd, vddd, temperature, corner):
         "c_ramp_pf": capacitance_at(0.9) * 1e12,
         "c_hold_pf": c_hold,
         **{f"code_{label}": value for label, value in codes.items()},
+        **{f"pedestal_{label}_mv": float(pedestal[position[label]]) for label in HOLD_REPORTED},
+        **{f"kick_{label}_mv": float(kick[position[label]]) for label in HOLD_REPORTED},
+        "transfer_inl_lsb": model.worst(transfer_inl),
         "ktc_hold_uv": np.sqrt(hold_ktc) * 1e6,
         "ktc_array_uv": np.sqrt(array_ktc) * 1e6,
         "comp_noise_uv": np.sqrt(np.interp(MID_SCALE, common, comp_squares)) * 1e6,
@@ -554,7 +628,9 @@ def evaluate(folder, header, netlist, pdk, vdd, vddd, temperature, corner):
         "inl": {"v": inl_grid.tolist(), "model_mv": (model_curve * 1e3).tolist(),
                 "transistor_mv": (tran_curve * 1e3).tolist()},
         "comparator": {"vcm": common.tolist(), "delay_ns": delay.tolist(), "offset_mv": offset.tolist(),
-                       "hold_pedestal_mv": pedestal.tolist(), "noise_uv": (np.sqrt(comp_squares) * 1e6).tolist()},
+                       "noise_uv": (np.sqrt(comp_squares) * 1e6).tolist()},
+        "hold": {"vin": held.tolist(), "pedestal_mv": pedestal.tolist(), "kick_mv": kick.tolist()},
+        "transfer_inl": {"vin": transfer_vin.tolist(), "inl_lsb": transfer_inl.tolist()},
         "transfer": {"vin": sweep["vin"][::decimate].tolist(), "code": sweep["code"][::decimate].tolist()},
         "dnl": {"code": sweep["inner"].tolist(), "dnl_lsb": sweep["dnl"].tolist()},
         "noise": {"vin": noise_vin.tolist(), "lsb_rms": noise_lsb.tolist()},

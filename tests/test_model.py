@@ -8,6 +8,7 @@ import pytest
 
 from cerslope import model, model_bench
 from cerslope.measure import LSB, NO_CROSSING
+from cerslope.post import TRANSFER_INPUTS
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -25,7 +26,7 @@ def ramp(current=None):
 
 
 def comparator(offset=0.0, delay=(0.0, 0.0)):
-    return model.Comparator([0.3, 1.5], [offset, offset], list(delay), [0.0, 0.0])
+    return model.Comparator([0.3, 1.5], [offset, offset], list(delay), [0.3, 1.5], [0.0, 0.0])
 
 
 def code_centres():
@@ -100,13 +101,91 @@ def test_offset_of_one_lsb_moves_every_code_up_by_one():
 def test_pedestal_acts_like_an_offset():
     time, volts = ramp()
     vin = code_centres()
-    low = model.Comparator([0.3, 1.5], [0.0, 0.0], [0.0, 0.0], [-LSB, -LSB])
+    low = model.Comparator([0.3, 1.5], [0.0, 0.0], [0.0, 0.0], [0.3, 1.5], [-LSB, -LSB])
     assert np.all(model.convert(time, volts, comparator(), vin) - model.convert(time, volts, low, vin) == 1)
 
 
 def test_top_beyond_the_ramp_reads_no_crossing():
     time, volts = ramp()
     assert model.convert(time, volts, comparator(), [1.8])[0] == NO_CROSSING
+
+
+# held value and transfer after the end-point fit
+
+def held_comparator(inputs, shifts):
+    return model.Comparator([0.3, 1.5], [0.0, 0.0], [0.0, 0.0], inputs, shifts)
+
+
+def transfer_inl(inputs, shifts):
+    time, volts = ramp()
+    vin = np.array(TRANSFER_INPUTS)
+    fall = model.fall_time(time, volts, held_comparator(inputs, shifts), vin)
+    return vin, fall, model.end_point(vin, fall)
+
+
+def test_held_curve_has_its_own_grid():
+    comparator = model.Comparator([0.3, 1.5], [0.0, 12e-3], [0.0, 0.0], [0.30, 0.31, 0.35, 1.5],
+                                  [1e-3, 2e-3, 3e-3, 4e-3])
+    assert comparator.held(np.array([0.2, 0.305, 0.33, 1.6])) == pytest.approx(
+        [0.201, 0.3065, 0.3325, 1.604], abs=1e-12)
+    assert comparator.trip(np.array([0.33]))[0] == pytest.approx(0.3325 + 0.01 * 0.0325, abs=1e-12)
+
+
+def test_held_curve_must_rise_and_match():
+    with pytest.raises(model.ModelError, match="held inputs"):
+        held_comparator([0.3, 0.3, 1.5], [0.0, 0.0, 0.0])
+    with pytest.raises(model.ModelError, match="held inputs"):
+        held_comparator([0.3, 0.9, 1.5], [0.0, 0.0])
+
+
+def test_constant_kick_moves_every_fall_alike():
+    inputs = [0.30, 0.31, 0.35, 0.9, 1.5]
+    _, plain, _ = transfer_inl(inputs, [0.0] * 5)
+    _, kicked, inl = transfer_inl(inputs, [7e-3] * 5)
+    assert kicked - plain == pytest.approx(np.full(plain.size, 7e-3 / LSB * PERIOD), rel=1e-6)
+    assert np.max(np.abs(inl)) < 1e-6
+
+
+@pytest.mark.parametrize("step, at_035", [(LSB, 0.9546), (-LSB, -0.9621)])
+def test_kick_stepping_at_the_bottom_gives_its_inl(step, at_035):
+    vin, _, inl = transfer_inl([0.30, 0.35, 1.50], [0.0, step, step])
+    shift = np.interp(vin, [0.30, 0.35, 1.50], [0.0, step, step])
+    expected = (shift - step * (vin - 0.3) / 1.2) / (1 + step / 1.2) / LSB
+    assert inl == pytest.approx(expected, abs=1e-6)
+    assert inl[vin.tolist().index(0.35)] == pytest.approx(at_035, abs=1e-3)
+    assert inl[0] == pytest.approx(0, abs=1e-9) and inl[-1] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("values", [[0.2, -0.5], [-0.5, 0.2], [0.5, -0.2], [-0.2, 0.5]])
+def test_worst_is_the_largest_magnitude_in_any_order(values):
+    assert model.worst(values) == 0.5
+
+
+def test_worst_of_nothing_or_not_finite_raises():
+    with pytest.raises(model.ModelError):
+        model.worst([])
+    with pytest.raises(model.ModelError, match="finite"):
+        model.worst([0.1, np.nan])
+
+
+def test_end_point_needs_the_span_ends_and_finite_falls():
+    vin = np.array(TRANSFER_INPUTS)
+    with pytest.raises(model.ModelError, match="ends of the span"):
+        model.end_point(vin[1:], vin[1:] * 1e-5)
+    fall = vin * 1e-5
+    fall[3] = np.nan
+    with pytest.raises(model.ModelError, match="finite"):
+        model.end_point(vin, fall)
+
+
+def test_record_carries_the_held_curve():
+    record = {"ramp": {"v": GRID.tolist(), "i_ua": [CURRENT * 1e6] * GRID.size,
+                       "c_pf": [CAPACITANCE * 1e12] * GRID.size},
+              "comparator": {"vcm": [0.3, 1.5], "offset_mv": [0.0, 0.0], "delay_ns": [0.0, 0.0]},
+              "hold": {"vin": [0.3, 0.9, 1.5], "pedestal_mv": [5.0, 1.0, 2.0], "kick_mv": [1.0, 7.0, 9.0]},
+              "figures": {"start_v": START, "level_down_ns": 0.0}}
+    comparator = model.transfer_from(record)[2]
+    assert comparator.held(np.array([0.3, 0.6, 1.5])) == pytest.approx([0.306, 0.607, 1.511], abs=1e-12)
 
 
 # noise
@@ -150,6 +229,25 @@ def test_log_without_measure_raises():
 def test_not_a_number_raises():
     with pytest.raises(model_bench.BenchError, match="finite"):
         model_bench.parse_figures((CASES / "model_bad_number.log").read_text(), ["level_down_ns"], "level_delay")
+
+
+def test_hold_curves_are_read():
+    pedestal, kick = model_bench.hold_curves((CASES / "model_hold_kick.log").read_text())
+    assert pedestal.size == kick.size == len(model_bench.HOLD_INPUTS)
+    assert (pedestal[0], kick[0]) == (5.4717, 1.3398)
+    assert (pedestal[-1], kick[-1]) == (2.19, 8.847)
+
+
+@pytest.mark.parametrize("name, message", [("model_hold_missing.log", "kick_090_mv"),
+                                           ("model_hold_garbled.log", "not a number")])
+def test_bad_hold_log_raises(name, message):
+    with pytest.raises(model_bench.BenchError, match=message):
+        model_bench.hold_curves((CASES / name).read_text())
+
+
+def test_hold_without_a_decision_raises():
+    with pytest.raises(model_bench.BenchError, match="held input 030"):
+        model_bench.check_log((CASES / "model_hold_no_decision.log").read_text(), "hold_kick")
 
 
 def test_transient_op_fallback_raises():
