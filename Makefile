@@ -45,18 +45,19 @@ test: pytest logic-bench layout-rules signoff
 corners crossings: build/venv/.done build/cosim/cerslope_cosim.so build/layout/ramp.gds
 	$(PYTHON) -m cerslope.sweep $@
 
-# datasheet runs: the date and revision of the runs, the model bench, the
-# converter and the start-up bench at each corner, the full code sweep at
-# typical, then the document and its plots
+# datasheet runs: the date and revision of the runs, the model bench and
+# the converter, start-up, transfer and iref pin benches at each corner, the
+# full code sweep at typical, then the document and its plots
 # signoff sim also holds the typical-only code rows at slow and fast and
 # exits 1 there, so its status is not used. The generator fails on any
 # figure that a run did not print.
 DATASHEET_CORNERS := typical slow fast
+DATASHEET_BENCHES := model convert startup transfer iref_pin
 
 datasheet: build/venv/.done build/cosim/cerslope_cosim.so build/layout/ramp.gds
 	rm -rf build/datasheet && mkdir -p build/datasheet
 	echo "$$(date -u +%F) $$(git rev-parse --short HEAD)" > build/datasheet/made
-	@for corner in $(DATASHEET_CORNERS); do for bench in model convert startup; do \
+	@for corner in $(DATASHEET_CORNERS); do for bench in $(DATASHEET_BENCHES); do \
 	  signoff sim signoff/cerslope.toml $$bench --corner $$corner --out build/datasheet/$${bench}_$$corner \
 	    > build/datasheet/$${bench}_$$corner.log 2>&1 & \
 	done; done; wait; grep -h "^row " build/datasheet/*.log

@@ -3,11 +3,14 @@
 import argparse
 import csv
 import json
+import math
 import sys
 from pathlib import Path
 
 import matplotlib
 
+from .measure import SPAN_HIGH, SPAN_LOW
+from .post import TRANSFER_INPUTS
 from .sweep import figures_of
 
 matplotlib.use("Agg")
@@ -33,22 +36,14 @@ PINS = [
     ["code[7:0], over", "1.2 V", "nine-bit result, 0 to 281, or 511 with no crossing"],
     ["valid", "1.2 V", "one-cycle pulse when the result updates"],
 ]
-# iref pin voltage at 3.0, 3.3 and 3.6 V, one-off DC runs of the schematic ramp block
-PIN_VOLTAGE = [
-    ["typical", "0.714", "0.723", "0.733"],
-    ["slow", "0.813", "0.823", "0.833"],
-    ["fast", "0.576", "0.584", "0.593"],
-]
-# slope change with a transistor sink: the ramp_supply bench with its iref
-# sink swapped for a plain 2/4 NMOS mirror fed by the ideal 0.9375 uA, one
-# run at each corner at revision 979e987 (extracted ramp core); the bench
-# itself, with 50 MOhm, gave 0.086, 0.079 and 0.113 % in CI
-SINK_SLOPE_ROW = ["slope change from 3.0 to 3.6 V with a plain 2/4 NMOS mirror sink (%)", "0.11", "0.11", "0.14"]
-# pin ripple figures, one-off runs of the schematic ramp block at each corner
+IREF_PIN_FIGURES = ("pin_30_v", "pin_33_v", "pin_36_v", "ripple_1p_pct", "ripple_100p_pct", "shift_1p_pct",
+                    "shift_100p_pct", "sink_slope_change_pct")
 SINK_ROWS = [
-    ["mean current shift, 50 mVpp at 1 MHz on vdda, 1 pF on the pin (%)", "-0.002", "-0.001", "-0.003"],
-    ["ramp current ripple, 50 mVpp at 1 MHz, 100 pF on the pin (%)", "0.27", "0.26", "0.29"],
-    ["mean current shift, 50 mVpp at 1 MHz, 100 pF on the pin (%)", "-0.011", "-0.007", "-0.011"],
+    ("ramp current ripple, 1 pF on the pin (%)", "ripple_1p_pct", 3),
+    ("ramp current ripple, 100 pF on the pin (%)", "ripple_100p_pct", 3),
+    ("mean current shift, 1 pF on the pin (%)", "shift_1p_pct", 4),
+    ("mean current shift, 100 pF on the pin (%)", "shift_100p_pct", 4),
+    ("slope change from 3.0 to 3.6 V with a plain 2/4 NMOS mirror sink (%)", "sink_slope_change_pct", 3),
 ]
 # span bench, 3 sigma top lead of 16 fixed-seed samples at each corner, and the
 # iref error that it leaves room for at about 138 ns per 1 % of iref
@@ -58,6 +53,11 @@ IREF_ROWS = [
     ["fast", "2575", "18.6"],
 ]
 STARTUP_FIGURES = ("startup_error_pct", "first_frame_error_pct", "first_valid_frame", "pin_ramped_v")
+TRANSFER_LABELS = [f"{round(vin * 100):03d}" for vin in TRANSFER_INPUTS]
+TRANSFER_FIGURES = tuple(f"inl_{label}_lsb" for label in TRANSFER_LABELS) + ("inl_lsb",)
+KICK_FIGURES = ("kick_030_mv", "kick_090_mv", "kick_150_mv")
+MODEL_FIGURES = ("transistor_inl_mv", "inl_mv", "inl_agreement_lsb", "dnl_lsb", "noise_lsb_rms", "c_ramp_pf",
+                 "transfer_inl_lsb", *KICK_FIGURES)
 DPI = 110
 
 
@@ -77,10 +77,32 @@ def load_model(root, corner):
     if not path.is_file():
         raise DatasheetError(f"{path}: the model bench wrote no model.json")
     data = json.loads(path.read_text())
-    for key in ("ramp", "inl", "comparator", "transfer", "dnl", "noise", "figures"):
+    for key in ("ramp", "inl", "comparator", "transfer", "transfer_inl", "dnl", "noise", "figures"):
         if key not in data:
             raise DatasheetError(f"{path}: no '{key}' section")
+    missing = [name for name in MODEL_FIGURES if not finite(data["figures"].get(name))]
+    if missing:
+        raise DatasheetError(f"{path}: no finite figure {', '.join(missing)}")
+    data["transfer_inl"] = model_transfer_inl(path, data["transfer_inl"])
     return data
+
+
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def model_transfer_inl(path, points):
+    """The model's INL after the end-point fit, which must sit at the transfer bench's inputs."""
+    try:
+        vin = [float(value) for value in points["vin"]]
+        inl = [float(value) for value in points["inl_lsb"]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise DatasheetError(f"{path}: unreadable transfer_inl ({error})") from error
+    if len(vin) != len(TRANSFER_INPUTS) or any(abs(a - b) > 1e-6 for a, b in zip(vin, TRANSFER_INPUTS)):
+        raise DatasheetError(f"{path}: transfer_inl is not at the inputs of the transfer bench")
+    if len(inl) != len(vin) or not all(map(math.isfinite, inl)):
+        raise DatasheetError(f"{path}: transfer_inl needs a finite inl_lsb for each input")
+    return {"vin": vin, "inl_lsb": inl}
 
 
 def load_figures(root, bench, corner, names):
@@ -88,6 +110,9 @@ def load_figures(root, bench, corner, names):
     missing = [name for name in names if name not in figures]
     if missing:
         raise DatasheetError(f"{bench} at {corner} printed no {', '.join(missing)}")
+    unusable = [name for name in names if not math.isfinite(figures[name])]
+    if unusable:
+        raise DatasheetError(f"{bench} at {corner} printed {', '.join(unusable)} out of range")
     return figures
 
 
@@ -97,6 +122,47 @@ def load_convert(root, corner):
 
 def load_startup(root, corner):
     return load_figures(root, "startup", corner, STARTUP_FIGURES)
+
+
+def transfer_folders(root, corner):
+    """The transfer runs at a corner, one folder or one for each group of inputs (typical_group_1)."""
+    parent = root / f"transfer_{corner}" / "spec" / "transfer"
+    folders = sorted(path for path in parent.glob(f"{corner}*")
+                     if path.is_dir() and (path.name == corner or path.name.startswith(f"{corner}_")))
+    if not folders:
+        raise DatasheetError(f"{parent / corner}: no run folder; run make datasheet")
+    return folders
+
+
+def load_transfer(root, corner):
+    points, largest = {}, 0.0
+    for folder in transfer_folders(root, corner):
+        figures = figures_of(folder, TRANSFER_FIGURES)
+        own = {name: value for name, value in figures.items() if name != "inl_lsb"}
+        if "inl_lsb" not in figures or not own:
+            raise DatasheetError(f"transfer at {folder.name} printed no inl_lsb or no point")
+        unusable = [name for name, value in figures.items() if not math.isfinite(value)]
+        if unusable:
+            raise DatasheetError(f"transfer at {folder.name} printed {', '.join(unusable)} out of range")
+        reach = max(abs(value) for value in own.values())
+        # post prints six digits
+        if abs(reach - figures["inl_lsb"]) > 1e-5 * (1 + reach):
+            raise DatasheetError(f"transfer at {folder.name}: inl_lsb = {figures['inl_lsb']:g}, "
+                                 f"but its points reach {reach:g}")
+        # The ends of the fit are in every group, at nought.
+        for name, value in own.items():
+            if abs(value) >= abs(points.get(name, 0.0)):
+                points[name] = value
+        largest = max(largest, figures["inl_lsb"])
+    missing = [name for name in TRANSFER_FIGURES if name != "inl_lsb" and name not in points]
+    if missing:
+        raise DatasheetError(f"transfer at {corner} printed no {', '.join(missing)}")
+    return {"vin": list(TRANSFER_INPUTS), "inl_lsb": [points[f"inl_{label}_lsb"] for label in TRANSFER_LABELS],
+            "largest": largest}
+
+
+def load_iref_pin(root, corner):
+    return load_figures(root, "iref_pin", corner, IREF_PIN_FIGURES)
 
 
 def load_full(path):
@@ -146,6 +212,31 @@ def plot_transfer(models, converts, path):
     axes.set_xlabel("input (V)")
     axes.set_ylabel("code {over, code}")
     axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    save(figure, path)
+
+
+def full_inputs(codes):
+    """Inputs of the full sweep's codes on the line from the code below its first at 0.3 V to the
+    code above its last at 1.5 V, so that its INL can share an axis with the transfer bench."""
+    low, high = codes[0] - 1, codes[-1] + 1
+    return [SPAN_LOW + (code - low) / (high - low) * (SPAN_HIGH - SPAN_LOW) for code in codes]
+
+
+def plot_transfer_inl(transfers, models, full, path):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    axes.plot(full_inputs(full["code"]), full["inl_lsb"], color="grey", linewidth=0.8,
+              label="typical, model, full code sweep")
+    for corner in CORNERS:
+        transfer = transfers[corner]
+        axes.plot(transfer["vin"], transfer["inl_lsb"], "o-", color=COLOURS[corner], markersize=3,
+                  linewidth=0.9, label=f"{corner}, transistors")
+        points = models[corner]["transfer_inl"]
+        axes.plot(points["vin"], points["inl_lsb"], "x", color=COLOURS[corner], markersize=5,
+                  label=f"{corner}, model")
+    axes.set_xlabel("input (V)")
+    axes.set_ylabel("INL after end-point fit (LSB)")
+    axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
     save(figure, path)
 
@@ -213,7 +304,7 @@ def full_summary(path):
     return text
 
 
-def write_document(out, made, models, converts, startups, full_text, plots):
+def write_document(out, made, models, converts, startups, transfers, pins, full_text, plots):
     today, run_revision = made
     model_rows = []
     for corner in CORNERS:
@@ -236,6 +327,13 @@ def write_document(out, made, models, converts, startups, full_text, plots):
                      f"{startups[corner]['first_frame_error_pct']:.3f}",
                      f"{startups[corner]['startup_error_pct']:.3f}",
                      f"{startups[corner]['first_valid_frame']:.0f}"] for corner in CORNERS]
+    pin_rows = [[corner] + [f"{pins[corner][name]:.3f}" for name in ("pin_30_v", "pin_33_v", "pin_36_v")]
+                for corner in CORNERS]
+    sink_rows = [[text] + [f"{pins[corner][name]:.{digits}f}" for corner in CORNERS]
+                 for text, name, digits in SINK_ROWS]
+    inl_rows = [[corner, f"{transfers[corner]['largest']:.3f}", figure_of(models[corner], "transfer_inl_lsb", 3)]
+                for corner in CORNERS]
+    kick_rows = [[corner] + [figure_of(models[corner], name) for name in KICK_FIGURES] for corner in CORNERS]
     delay_rows = []
     for corner in CORNERS:
         comparator = models[corner]["comparator"]
@@ -260,12 +358,13 @@ sg13g2_stdcell logic on 1.08 to 1.32 V, for -40 to 125 C.
 The figures on this page come from the runs that ``make datasheet`` made
 on {today} at revision {run_revision}: the command bench ``model`` at
 each corner (which runs the block decks of the model and the transistor
-ramp bench ramp_inl), the converter benches ``convert`` and ``startup`` at
-each corner, and ``make inl-full`` at typical. The tables of the iref pin
-are the exception, and say where they come from. The ramp block is the capacitance extraction
-of the drawn core in every run, and the other blocks are schematics with
-estimated wire loads. The rows that CI judges, with their figures from
-the clean-clone CI run, are in the README's results table.
+ramp bench ramp_inl), the benches ``convert``, ``startup``, ``transfer``
+and ``iref_pin`` at each corner, and ``make inl-full`` at typical. The
+table of iref accuracy is the exception, and says where it comes from.
+The ramp block is the capacitance extraction of the drawn core in every
+run, and the other blocks are schematics with estimated wire loads. The
+rows that CI judges, with their figures from the clean-clone CI run, are
+in the README's results table.
 
 Pins
 ----
@@ -287,23 +386,25 @@ ramp with that of a converter started from its operating point.
         "frame of the first valid"], startup_rows)}
 
 **iref.** A common-gate input holds the pin, so the user's sink sees no
-supply. The pin's voltage comes from one-off DC runs of the schematic ramp
-block, and the sink needs its compliance down to 0.55 V (the lowest pin
-less a hand estimate of 3 sigma of mismatch). The first two tables come
-from one-off runs of the schematic ramp block with the bench loads, made
-when the block was designed (the decks are not kept).
+supply. The two tables below come from the ``iref_pin`` bench, which
+holds the extracted ramp core with the bench loads of ramp_supply. A DC
+sweep of vdda gives the pin voltage, and the sink needs its compliance
+down to 0.55 V (the lowest pin less a hand estimate of 3 sigma of
+mismatch).
 
-{table(["corner", "pin at 3.0 V (V)", "pin at 3.3 V (V)", "pin at 3.6 V (V)"], PIN_VOLTAGE)}
+{table(["corner", "pin at 3.0 V (V)", "pin at 3.3 V (V)", "pin at 3.6 V (V)"], pin_rows)}
 
-{table(["figure", "typical", "slow", "fast"], SINK_ROWS)}
+The ripple figures are for 50 mVpp at 1 MHz on vdda with the ramp
+charging into 0.9 V. The ripple is peak to peak from an AC run, as in
+ramp_supply, and the mean shift compares the average ramp current of a
+copy with the ripple against a quiet twin from 40 to 60 us, once the
+gate-line filter has settled. With a real sink the slope moves a little
+more over the supply than with the bench's 50 MOhm (0.086, 0.079 and
+0.113 % in CI's ramp_supply row). The last row takes two ramps on 3.0 and
+3.6 V, each with its own plain 2/4 NMOS mirror fed by the ideal
+0.9375 uA, and compares the time each takes from 0.4 to 1.4 V.
 
-With a real sink the slope moves a little more over the supply than with
-the bench's 50 MOhm (0.086, 0.079 and 0.113 % in CI's ramp_supply row).
-The figures below are one run at each corner of the ramp_supply bench on
-the extracted core with its sink swapped for a plain 2/4 NMOS mirror fed
-by the ideal 0.9375 uA, outside CI.
-
-{table(["figure", "typical", "slow", "fast"], [SINK_SLOPE_ROW])}
+{table(["figure", "typical", "slow", "fast"], sink_rows)}
 
 Up to 100 pF on the pin is allowed. The benches of CI load it with 1 pF
 and return 50 MOhm to the pin's own operating point. Without calibration
@@ -318,7 +419,7 @@ the low side binds.
 **vstart.** Drive it with 0.3 V from at most 1 kOhm. At each reset the
 array returns its charge to the pin, up to 9.8 pF times the ramp's top
 less 0.3 V, about 13 pC a frame, and the steering pair sends the ramp
-current of 0.94 uA into it for the six cycles outside charging, so the
+current of 0.94 uA into it for the seven cycles outside charging, so the
 source must sink about 0.94 uA on average. The 0.94 mV that this current
 drops across 1 kOhm is part of the bottom-of-span budget
 (``doc/bottom_budget.rst``).
@@ -326,8 +427,8 @@ drops across 1 kOhm is part of the bottom-of-span budget
 **vin.** Drive it from at most 1 kOhm. The track-and-hold is a T-switch:
 from the charge edge to the next sample its middle node sits on vstart,
 and vin may then range from -0.3 V to vdda + 0.3 V with the hold moving by
-at most 0.003 LSB in the hold bench. In cycle 3, between the hold instant
-and the charge edge, vin must stay between 0 V and vdda. -0.3 V and
+at most 0.003 LSB in the hold bench. In cycles 1 to 3, between the hold
+instant and the charge edge, vin must stay between 0 V and vdda. -0.3 V and
 vdda + 0.3 V are the absolute limits.
 
 Corners
@@ -358,9 +459,10 @@ Transfer
 
 The codes are the whole converter on transistors with the control's RTL
 in d_cosim (points), and the model's transfer (lines). In parentheses in
-the table is the model's code for the same input. The model's codes leave
-out the comparator's kick onto the floating hold as the ramp nears it,
-which lifts a held input by about 6.5 to 7.5 mV, mostly as a gain error.
+the table is the model's code for the same input. The comparator kicks
+the floating hold as the ramp nears it, which lifts a held input by a few
+mV (see below), mostly as a gain error. The model adds that kick to the
+hold's pedestal.
 
 .. image:: {plots['transfer'].name}
 
@@ -368,6 +470,31 @@ which lifts a held input by about 6.5 to 7.5 mV, mostly as a gain error.
 
 Gain and offset are removed by the user's two-point end-point fit at
 0.3 V and 1.5 V. All figures are before that fit and before trim.
+
+INL after the end-point fit
+---------------------------
+
+What the user's fit leaves is the INL below, in LSB of the input. The
+transistor figures come from the ``transfer`` bench, where copies of the
+analog top (schematic blocks with the extracted ramp core, no logic) hold
+0.30 to 0.35 V in 10 mV steps and 0.4 to 1.5 V in 0.1 V steps through one
+frame. Each comparator's fall after the charge edge is taken against the
+line through the falls for 0.30 V and 1.50 V. The model figures are the
+model bench's INL at the same inputs after the same fit (crosses). The
+grey curve is the model's full code sweep at typical, with its codes
+placed on the input axis along the line from the code for 0.3 V to the
+code for 1.5 V.
+
+.. image:: {plots['transfer_inl'].name}
+
+{table(["corner", "transistors, largest INL (LSB)", "model, largest INL (LSB)"], inl_rows)}
+
+The kick is the rise of a held input on the 2 pF hold from the hold
+instant to its comparator's decision. The model bench measures it at each
+corner on the schematic track-and-hold with a comparator as its load,
+driven from an ideal ramp at the nominal slope.
+
+{table(["corner", "kick at 0.3 V (mV)", "kick at 0.9 V (mV)", "kick at 1.5 V (mV)"], kick_rows)}
 
 Comparator
 ----------
@@ -441,15 +568,19 @@ def main(arguments):
     models = {corner: load_model(options.runs, corner) for corner in CORNERS}
     converts = {corner: load_convert(options.runs, corner) for corner in CORNERS}
     startups = {corner: load_startup(options.runs, corner) for corner in CORNERS}
+    transfers = {corner: load_transfer(options.runs, corner) for corner in CORNERS}
+    pins = {corner: load_iref_pin(options.runs, corner) for corner in CORNERS}
     full = load_full(options.full)
     full_text = full_summary(options.summary)
 
-    plots = {name: options.out / f"datasheet_{name}.png" for name in ("inl", "transfer", "comparator", "histogram")}
+    plots = {name: options.out / f"datasheet_{name}.png"
+             for name in ("inl", "transfer", "transfer_inl", "comparator", "histogram")}
     plot_inl(models, plots["inl"])
     plot_transfer(models, converts, plots["transfer"])
+    plot_transfer_inl(transfers, models, full, plots["transfer_inl"])
     plot_comparator(models, plots["comparator"])
     plot_histogram(full, plots["histogram"])
-    write_document(options.out, made, models, converts, startups, full_text, plots)
+    write_document(options.out, made, models, converts, startups, transfers, pins, full_text, plots)
     print(f"datasheet: wrote {options.out / 'datasheet.rst'} and {len(plots)} plots")
 
 

@@ -210,17 +210,21 @@ failed is on the pending list, `signoff/pending`.
 ## Conversion
 
 The control divides each frame of 288 cycles into phases. Sample and reset
-take the two cycles after charge edge 281, which no decision reads, and the
-first three of the next frame, so both last 250 ns. The input is held and
-the ramp released at the same edge, a clock before charging starts, so
-level-shifter skew can never overlap sampling, reset and charging. Sample
-and reset may fall together because they act on different nodes.
+start at charge edge 281, whose comparator state is the last one a
+decision reads, and charge ends there. Sample lasts four cycles (200 ns)
+and reset six (300 ns). The input is held three clocks before charging
+starts and the ramp released one clock before, so level-shifter skew can
+never overlap sampling, reset and charging. The comparator's input pair is
+switched off while sampling, so that it carries no current at the hold
+instant, and the three clocks give its first stage time to settle before
+the charge edge.
 
 | frame cycle | sample | reset | charge | what happens |
 |---|---|---|---|---|
-| 286, 287 of the frame before, 0 to 2 | 1 | 1 | 0 | hold node tracks vin, ramp array returns to vstart, ramp current is steered into vstart |
-| 3 | 0 | 0 | 0 | input held, ramp released at vstart; the track-and-hold's input-side switch still conducts |
-| 4 to 285 | 0 | 0 | 1 | ramp rises about 1 LSB a cycle for 282 cycles; the track-and-hold's middle node sits on vstart |
+| 285 to 287 of the frame before, 0 | 1 | 1 | 0 | hold node tracks vin, ramp array returns to vstart, ramp current is steered into vstart, comparator pair off |
+| 1, 2 | 0 | 1 | 0 | input held, comparator pair on and settling; the ramp is still held at vstart |
+| 3 | 0 | 0 | 0 | ramp released at vstart; the track-and-hold's input-side switch still conducts |
+| 4 to 284 | 0 | 0 | 1 | ramp rises about 1 LSB a cycle for 281 cycles; the track-and-hold's middle node sits on vstart |
 
 After reset the control also closes a bypass across the ramp's gate-line
 filter (output `bypass`), keeps it closed through the first frame and
@@ -253,12 +257,24 @@ The user removes gain and offset with a two-point end-point fit at 0.3 V
 and 1.5 V. That fit is right only while neither end clips: a 0.3 V input
 must leave the comparator high until after the charge edge, and a 1.5 V
 input must trip it before charge edge 281. A clipped end moves every
-corrected reading by up to the clipped amount. The comparator therefore
-trips about 6.5 mV above its held input (a built-in pedestal), which puts
-the 0.3 V fall about one clock after the charge edge, and its offset sigma
-is held to 1.5 mV so that three sigma of mismatch still lands inside the
-window. The span bench runs two copies of the analog top through one frame
-in 16 mismatch samples at every corner and judges both ends.
+corrected reading by up to the clipped amount. The comparator's kick lifts
+every held input by 5 to 9 mV before its decision, and the comparator
+trips about 1.2 mV above the held input (a built-in pedestal). Together
+they put the 0.3 V fall about 1.5 clocks after the charge edge, and the
+offset sigma is held to 1.5 mV so that three sigma of mismatch still lands
+inside the window. The span bench runs two copies of the analog top
+through one frame in 16 mismatch samples at every corner and judges both
+ends.
+
+The fit also needs the kick to be the same for every input, because it
+removes only what is linear in the input. With the pair conducting at the
+hold instant, a held 0.3 V sat beside the ramp at vstart and its hold
+device already carried current, so it missed most of the kick that every
+higher input got as the ramp arrived, and the transfer missed the line
+through its end points by about 1 LSB. With the pair off while sampling,
+every input gets the same kick less a part that is linear in the input.
+The transfer bench judges the converter's INL after the end-point fit on
+transistors (row `converter_inl`).
 
 | port | direction | meaning |
 |---|---|---|
@@ -313,7 +329,7 @@ The converter is judged with the chip's pins around it, not ideal ones.
 | power-up | rst_n low for at least 10 us after vdda reaches its value; the first valid pulse then comes 579 clocks after the release | row `startup_error_pct`: ramp slope in the first published frame within 0.1 % of a converter started from its operating point, from every node at 0 V with a plain 2/4 NMOS mirror sink on iref |
 | iref | a sink of 0.9375 uA with compliance down to 0.55 V; the pin sits at 0.58 to 0.83 V and moves about 20 mV from 3.0 to 3.6 V; up to 100 pF on the pin | rows `ramp_supply` and `ripple_code` with the bench's 50 MOhm; datasheet |
 | vstart | 0.3 V from at most 1 kOhm, sinking about 0.94 uA on average (about 13 pC a frame from the array) | rows `span_bottom`, `span_bottom_high`, `zero_030`; `doc/bottom_budget.rst` |
-| vin | at most 1 kOhm; from the charge edge to the next sample anywhere from -0.3 V to vdda + 0.3 V, in cycle 3 within 0 V to vdda | row `hold_droop`: at most 0.25 LSB with vin stepped to either rail after the hold instant |
+| vin | at most 1 kOhm; from the charge edge to the next sample anywhere from -0.3 V to vdda + 0.3 V, in cycles 1 to 3 within 0 V to vdda | row `hold_droop`: at most 0.25 LSB with vin stepped to either rail after the hold instant |
 
 The filter bypass switch leaks at most 10 pA at ff, 3.6 V, 125 C (row
 `bypass_leak`), because the gate line moves the ramp current by about
