@@ -10,30 +10,36 @@ XMB3 pbias pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
 * Charge from the phase edges reaches ibias, a small node behind a
 * cascode, and dipped it by 60 mV for 15 ns at every charge edge. That
 * moved the tail and load currents of a comparator close to its trip.
-* 0.5 pF holds the dip to about 7 mV.
-XCB ibias vss cap_cmim w=18u l=18u
+* 0.5 pF held the dip to about 7 mV, which still let a 0.30 V input, a
+* comparator a few mV from its trip at the charge edge, fall 5 ns early at
+* the fast corner (0.13 LSB off the end-point line). 2 pF brings that to
+* about 0.04 LSB.
+XCB ibias vss cap_cmim w=36u l=36u
 
 * tail, five units for about 10 uA
 * the low saturation voltage of the unit keeps the tail working with 1.75 V
 * at the inputs on a 3.0 V supply
-XMT1 tail_units pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XMT2 tail_units pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XMT3 tail_units pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XMT4 tail_units pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
-XMT5 tail_units pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XMT1 tail pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XMT2 tail pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XMT3 tail pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XMT4 tail pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
+XMT5 tail pbias vdda vdda sg13_hv_pmos w=4u l=1u ng=1
 
-* tail switch and steer
-* While sample_h is high the tail current bypasses the pair into the diode
-* side of the load, so the pair carries no current at the hold instant for
-* any input. A pair that conducts then leaves a channel under the hold
-* device for an input at the ramp start, and later forms one for every
-* other input, which bends the transfer by about 1 LSB.
-* The steer keeps the load and both gain nodes where they sit while the
-* ramp is far below the input. For an input at the ramp start the first
-* stage still rings for about 100 ns after the hold instant, which is why
-* sample ends three cycles before the charge edge.
-XMTS tail sample_h tail_units vdda sg13_hv_pmos w=4u l=0.45u ng=1
-XMTD tail_units sample_h mirror vss sg13_hv_nmos w=1u l=0.45u ng=1
+* tail steer
+* While sample_h is high the tail current goes straight into the diode
+* side of the load. The tail then sits about 1 V above ground, so no input
+* from 0.3 V up reaches the pair's threshold with its body effect, and the
+* pair carries no current at the hold instant for any input. A pair that
+* conducts then leaves a channel under the hold device for an input at the
+* ramp start, and later forms one for every other input, which bends the
+* transfer by about 1 LSB.
+* The load keeps its state of a ramp far below the input. For an input at
+* the ramp start the first stage still rings for about 100 ns after the
+* hold instant, which is why sample ends three cycles before the charge
+* edge. A series switch in the tail with a steer behind it left a node
+* with no capacitance to speak of between two switches, and one run
+* stopped on a time step too small there.
+XMTD tail sample_h mirror vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * input pair
 * The ramp drives the diode side of the load. Its drain then sits on a
@@ -46,11 +52,11 @@ XMTD tail_units sample_h mirror vss sg13_hv_nmos w=1u l=0.45u ng=1
 * node lift a 2 pF hold by 5 to 9 mV before the decision, and that grows
 * with the device's area. W/L of 44 puts it near weak inversion.
 XM1 mirror inn tail vdda sg13_hv_pmos w=44u l=1u ng=4
-* The pedestal comes from this device. Being 0.06 um longer raises its
-* threshold, a term that falls with temperature. Being 3 % narrower than
+* The pedestal comes from this device. Being 0.045 um longer raises its
+* threshold, a term that falls with temperature. Being 2.25 % narrower than
 * its W/L would be adds a term that grows with temperature. Together with
 * the kick they put a 0.30 V fall near the middle of its window.
-XM2 first inp tail vdda sg13_hv_pmos w=45.24u l=1.06u ng=4
+XM2 first inp tail vdda sg13_hv_pmos w=44.96u l=1.045u ng=4
 
 * mirror load
 * W/L of 1 sinks the whole tail current at about 1 V, which keeps the ramp

@@ -12,7 +12,7 @@ XMP middle sample_hb hold vdda sg13_hv_pmos w=2u l=0.45u ng=1
 
 * input-side switch
 * The same sizes as the hold side, but on charge rather than sample, so it
-* opens at the charge edge, one cycle after the hold instant. The middle
+* opens at the charge edge, three cycles after the hold instant. The middle
 * node then still sits on vin when the hold-side switch opens, and most of
 * that switch's channel charge goes back to the source. On the sample
 * phases the middle node floated at the hold instant, and the held 0.3 V

@@ -21,7 +21,13 @@ was read by calculation (X1 to X8, of which X3, X4 and X7 concern the
 surroundings). The concrete plan for the surroundings (frame, filter
 bypass, iref input, T-switch, comparator input) was then read once more
 before it was built, with short single-corner runs of trial copies
-(Y1 to Y6). Each finding below holds for the plan as it was written.
+(Y1 to Y6). The converter's own transfer on transistors then showed
+about 1 LSB of INL after the end-point fit (Z7). The circuit that answers
+it, a comparator pair switched off while sampling, was read twice while
+it was built, once as first cut and once with the frame that gives it
+three clocks to settle, with short single-corner runs of copies of the
+span bench and of standalone decks (AA1 to AA4). Each finding below holds
+for the plan as it was written.
 The table gives the failing case, its severity, what was changed, and the
 test or run that covers it now. Rows marked as not run yet stay on the
 pending list (``signoff/pending``).
@@ -544,3 +550,69 @@ pending list (``signoff/pending``).
        below), because the limit must hold with volts across the
        channel; 7.5 pA at fast.
      - Row ``bypass_leak``.
+   * - Z7
+     - Thirteen analog tops holding 0.30 to 1.50 V, their falls taken as a
+       transfer, gave 0.97, 0.96 and 0.99 LSB of INL after the end-point
+       fit at typical, slow and fast. A held 1.5 V rose 8.8 mV before its
+       trip, a held 0.3 V only 0.33 mV, because its hold device already
+       conducted at the hold instant.
+     - serious
+     - The pair carries no current while sampling (the tail current is
+       steered into the load's diode side), sample ends three clocks
+       before the charge edge, and the pedestal is recentred on the new
+       bottom.
+     - Row ``converter_inl`` (transfer bench, eighteen inputs in four
+       groups) at every corner, and its fault
+       ``tests/faults/comp_pair_on_at_hold.patch``; the model's kick deck
+       and its ``transfer_inl_lsb``.
+   * - AA1
+     - With only a tail switch the load decayed while sampling, and at the
+       hold instant the first node woke up ahead of the diode. The span
+       bench's 0.30 V fall was -38.6, -38.2 and -37.2 ns at typical, slow
+       and fast, so 0.30 V read 0 without mismatch.
+     - serious
+     - The tail current is steered into the diode side while sampling,
+       from the tail itself, so the series switch is gone.
+     - Rows ``span_bottom``, ``zero_030`` and ``converter_inl`` (whose
+       post script refuses a comparator that is low at the charge edge).
+   * - AA2
+     - With the steer and one or two clocks from the hold instant to the
+       charge edge, the first stage rang across the charge edge for inputs
+       near the ramp start. With two clocks an offset of -4 mV at slow
+       and -6 mV at typical read 0, and at ff, 3.6 V, -40 C a held
+       0.298 V did. The 16-sample rows passed, because their 3 sigma is
+       extrapolated from samples that never reach that cliff.
+     - serious
+     - Sample starts at charge edge 281 and ends three clocks before the
+       charge edge. A comparator then reads 0 only where its settled fall
+       would come less than about 30 ns after the charge edge, as with the
+       pair on all the time.
+     - Rows ``span_bottom`` and ``span_bottom_high`` in 16 samples at
+       every corner. The cliff itself was found with standalone decks
+       outside CI (``doc/notes/comp_kick_input.rst``) and has no row.
+   * - AA3
+     - Sampling in four cycles (200 ns) leaves a held 1.5 V 0.8 mV
+       (0.17 LSB) short after a 0.3 V conversion at ss, 3.0 V, 125 C,
+       against 0.03 LSB in five cycles.
+     - minor
+     - None. The track-and-hold's budget (0.1 LSB at slow and cold) holds,
+       and the datasheet gives the figure. A fifth cycle would need sample
+       to start before the last decision.
+     - ``settle_150_mv`` of the hold bench, printed and not judged.
+   * - AA4
+     - The span bench's operating point fell back to a transient one in
+       one of 48 samples at slow and left the ramp 12 % fast, which gave a
+       top lead of 2565 ns and a 3 sigma of -1371 ns.
+     - serious
+     - 1 TOhm shunts in the analog top's benches in place of 10 TOhm, and
+       the post scripts of the converter benches refuse a run whose
+       operating point fell back to a transient one.
+     - Post-script tests; every span, transfer, convert and ripple run.
+   * - AA5
+     - A series tail switch with a steer behind it left a node of almost
+       no capacitance that floated for a moment at each hold instant. The
+       transfer bench's fourth group at fast stopped there with a time
+       step too small in the first clean-clone run.
+     - serious
+     - One NMOS steers from the tail itself and the series switch is gone.
+     - Row ``converter_inl`` at every corner, every group.

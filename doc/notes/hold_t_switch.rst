@@ -22,7 +22,7 @@ Fix
 ---
 
 The input-side switch now follows charge instead of sample. It conducts
-until the charge edge, one cycle after the hold instant, where the shunt
+until the charge edge, then one cycle after the hold instant, where the shunt
 takes the middle node over, so the hold-side switch still opens against
 vin. A small inverter on charge_h inside th drives its NMOS gate, and the
 ports stay as they were. Because a hold-side switch that conducts during
@@ -53,10 +53,10 @@ The old single gate reads 0.36 and 0.15 LSB at fast on the same bench.
 Range of vin during hold
 ------------------------
 
-From the hold instant to the charge edge (cycle 3) the input-side switch
-still conducts, and the hold-side switch alone keeps vin off the hold.
-Beyond a rail one half of it starts to conduct, so in that cycle vin must
-stay within 0 V and vdda. At fast, 0.1 V beyond reads 0.020 LSB and 0.2 V beyond
+From the hold instant to the charge edge (then cycle 3, now cycles 1 to
+3) the input-side switch still conducts, and the hold-side switch alone
+keeps vin off the hold. Beyond a rail one half of it starts to conduct, so
+in those cycles vin must stay within 0 V and vdda. At fast, 0.1 V beyond reads 0.020 LSB and 0.2 V beyond
 0.31 LSB.
 
 From the charge edge to the next sample the shunt holds the middle node,

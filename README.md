@@ -342,6 +342,7 @@ Each design failure met, with its cause and fix, is a short note in
 
 - `comp_first_stage_gain.rst`: comparator delay from the first stage gain
 - `comp_hold_kick.rst`: comparator kick on the held input
+- `comp_kick_input.rst`: the comparator's kick depended on the input
 - `comp_low_common_mode.rst`: comparator at low common mode and high temperature
 - `comp_mirror_load_delay.rst`: comparator delay with a 10/10 mirror load
 - `comp_offset_pedestal.rst`: comparator offset, pedestal and delay
