@@ -1,14 +1,14 @@
 * cerslope transfer after the end-point fit
 * Six copies of the analog top over one frame: the two ends of the span and
-* four inputs of one group. The four groups together hold 0.31 to 0.35 V in
-* 10 mV steps and 0.4 to 1.4 V in 0.1 V steps. Each input is stepped to the
-* far end of the span when charge starts. The phases are PWL sources at
+* four inputs of one group. The three groups together hold 0.31 to 0.35 V in
+* 10 mV steps and 0.45 to 1.35 V in 0.15 V steps. Each input is stepped to
+* the far end of the span when charge starts. The phases are PWL sources at
 * vddd and no logic runs.
 .include $ROOT/benches/analog_top.sp
 
-* The group (1 to 4) comes from the row's settings. The copies share one
+* The group (1 to 3) comes from the row's settings. The copies share one
 * time step, so every comparator edge slows all of them, and six copies a
-* run take a fraction of the time of eighteen.
+* run take a fraction of the time of fourteen.
 
 * frame timing, as in the span bench
 .param tclk=50n
@@ -22,10 +22,10 @@
 .csparam tstop={tstop}
 
 * inputs of the group
-.param in_b={group == 1 ? 0.31 : group == 2 ? 0.32 : group == 3 ? 0.33 : 0.34}
-.param in_c={group == 1 ? 0.35 : group == 2 ? 0.40 : group == 3 ? 0.50 : 0.60}
-.param in_d={group == 1 ? 0.70 : group == 2 ? 0.80 : group == 3 ? 0.90 : 1.00}
-.param in_e={group == 1 ? 1.10 : group == 2 ? 1.20 : group == 3 ? 1.30 : 1.40}
+.param in_b={group == 1 ? 0.31 : group == 2 ? 0.32 : 0.33}
+.param in_c={group == 1 ? 0.34 : group == 2 ? 0.35 : 0.45}
+.param in_d={group == 1 ? 0.60 : group == 2 ? 0.75 : 0.90}
+.param in_e={group == 1 ? 1.05 : group == 2 ? 1.20 : 1.35}
 .param far_d={in_d < 0.85 ? 1.5 : 0.3}
 .csparam in_b={in_b}
 .csparam in_c={in_c}

@@ -424,7 +424,11 @@ source must sink about 0.94 uA on average. The 0.94 mV that this current
 drops across 1 kOhm is part of the bottom-of-span budget
 (``doc/bottom_budget.rst``).
 
-**vin.** Drive it from at most 1 kOhm. The track-and-hold is a T-switch:
+**vin.** Drive it from at most 1 kOhm. Sampling lasts four cycles
+(200 ns). At the specification's corners a full-span step settles within
+0.01 mV, but at ss, 3.0 V, 125 C a held 1.5 V after a 0.3 V conversion is
+0.8 mV (0.17 LSB) short, from a one-off run of the hold bench's frame at
+that crossing (schematic, not kept). The track-and-hold is a T-switch:
 from the charge edge to the next sample its middle node sits on vstart,
 and vin may then range from -0.3 V to vdda + 0.3 V with the hold moving by
 at most 0.003 LSB in the hold bench. In cycles 1 to 3, between the hold
@@ -477,7 +481,7 @@ INL after the end-point fit
 What the user's fit leaves is the INL below, in LSB of the input. The
 transistor figures come from the ``transfer`` bench, where copies of the
 analog top (schematic blocks with the extracted ramp core, no logic) hold
-0.30 to 0.35 V in 10 mV steps and 0.4 to 1.5 V in 0.1 V steps through one
+0.30 to 0.35 V in 10 mV steps and 0.45 to 1.5 V in 0.15 V steps through one
 frame. Each comparator's fall after the charge edge is taken against the
 line through the falls for 0.30 V and 1.50 V. The model figures are the
 model bench's INL at the same inputs after the same fit (crosses). The
@@ -490,9 +494,12 @@ code for 1.5 V.
 {table(["corner", "transistors, largest INL (LSB)", "model, largest INL (LSB)"], inl_rows)}
 
 The kick is the rise of a held input on the 2 pF hold from the hold
-instant to its comparator's decision. The model bench measures it at each
-corner on the schematic track-and-hold with a comparator as its load,
-driven from an ideal ramp at the nominal slope.
+instant to its comparator's decision. The comparator's pair carries no
+current while sampling, so every input forms the hold device's channel
+after the hold instant, and what still differs between inputs is close to
+linear in the input, which the fit removes. The model bench measures the
+kick at each corner on the schematic track-and-hold with a comparator as
+its load, driven from an ideal ramp at the nominal slope.
 
 {table(["corner", "kick at 0.3 V (mV)", "kick at 0.9 V (mV)", "kick at 1.5 V (mV)"], kick_rows)}
 

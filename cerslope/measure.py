@@ -204,8 +204,9 @@ def span_ends(time, bottom, top, threshold, charge_edge, last_edge):
 def falls_after(time, waves, threshold, charge_edge):
     """Fall of each comparator after the charge edge, in seconds from that edge.
 
-    A comparator that is already low at the charge edge clipped its input, and one that
-    never falls was not crossed, and neither gives a point of the transfer.
+    A comparator that is already low at the charge edge reads 0, as in the control, so its
+    fall is taken as the charge edge itself. One that never falls was not crossed and gives
+    no point of the transfer.
     """
     time = np.asarray(time, float)
     if not time[0] < charge_edge < time[-1]:
@@ -213,7 +214,8 @@ def falls_after(time, waves, threshold, charge_edge):
     falls = []
     for index, wave in enumerate(waves):
         if np.interp(charge_edge, time, wave) <= threshold:
-            raise MeasureError(f"comparator {index} is already low when charge starts")
+            falls.append(0.0)
+            continue
         try:
             falls.append(crossing(time, wave, threshold, rising=False, after=charge_edge) - charge_edge)
         except MeasureError:

@@ -242,9 +242,10 @@ XCOMP{point} hold_{point} vramp_{point} ibias_{point} sample_h comp_{point} vdda
 XWHOLD{point} hold_{point} 0 cparasitic c=10f
 """
 
-# We take the comparator's last fall as its decision and require it after the charge edge. The
-# comparators of the lowest inputs wake up at the hold instant and may ring low for a while before
-# the charge edge, so a first fall could find that instead.
+# We take the comparator's last fall as its decision. The comparators of the lowest inputs wake up
+# at the hold instant and may ring low for a while before the charge edge, so a first fall could
+# find that instead. A decision before the charge edge stands, because a held input below the
+# ramp start must give the model's code 0.
 HOLD_MEASURE = """* held input {point}
 let settled_{point} = -1
 meas tran settled_{point} find v(hold_{point}) at=settle
@@ -254,7 +255,7 @@ let decided_{point} = -1
 meas tran decided_{point} find v(hold_{point}) at=decide_{point}
 let final_{point} = {vdd}
 meas tran final_{point} find v(comp_{point}) at={final}
-if settled_{point} < 0 or decided_{point} < 0 or decide_{point} < charge_edge or final_{point} > {half}
+if settled_{point} < 0 or decided_{point} < 0 or decide_{point} < instant or final_{point} > {half}
   echo "error: no pedestal or decision on the ramp for held input {point}"
   let failed = failed + 1
 end

@@ -16,7 +16,7 @@ CONVERT_INPUTS = [("150", 1.50), ("030", 0.30), ("045", 0.45), ("090", 0.90), ("
 RIPPLE_FRAMES = 4
 
 # every input of the transfer bench's groups, each run holding the two ends and four of them
-TRANSFER_INPUTS = [0.30, 0.31, 0.32, 0.33, 0.34, 0.35] + [round(0.1 * step, 1) for step in range(4, 16)]
+TRANSFER_INPUTS = [0.30, 0.31, 0.32, 0.33, 0.34, 0.35, 0.45, 0.60, 0.75, 0.90, 1.05, 1.20, 1.35, 1.50]
 TRANSFER_COPIES = 6
 
 

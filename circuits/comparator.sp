@@ -52,11 +52,11 @@ XMTD tail sample_h mirror vss sg13_hv_nmos w=1u l=0.45u ng=1
 * node lift a 2 pF hold by 5 to 9 mV before the decision, and that grows
 * with the device's area. W/L of 44 puts it near weak inversion.
 XM1 mirror inn tail vdda sg13_hv_pmos w=44u l=1u ng=4
-* The pedestal comes from this device. Being 0.045 um longer raises its
-* threshold, a term that falls with temperature. Being 2.25 % narrower than
+* The pedestal comes from this device. Being 0.04 um longer raises its
+* threshold, a term that falls with temperature. Being 2 % narrower than
 * its W/L would be adds a term that grows with temperature. Together with
 * the kick they put a 0.30 V fall near the middle of its window.
-XM2 first inp tail vdda sg13_hv_pmos w=44.96u l=1.045u ng=4
+XM2 first inp tail vdda sg13_hv_pmos w=44.84u l=1.04u ng=4
 
 * mirror load
 * W/L of 1 sinks the whole tail current at about 1 V, which keeps the ramp

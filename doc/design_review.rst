@@ -561,7 +561,7 @@ pending list (``signoff/pending``).
        steered into the load's diode side), sample ends three clocks
        before the charge edge, and the pedestal is recentred on the new
        bottom.
-     - Row ``converter_inl`` (transfer bench, eighteen inputs in four
+     - Row ``converter_inl`` (transfer bench, fourteen inputs in three
        groups) at every corner, and its fault
        ``tests/faults/comp_pair_on_at_hold.patch``; the model's kick deck
        and its ``transfer_inl_lsb``.
@@ -611,8 +611,9 @@ pending list (``signoff/pending``).
    * - AA5
      - A series tail switch with a steer behind it left a node of almost
        no capacitance that floated for a moment at each hold instant. The
-       transfer bench's fourth group at fast stopped there with a time
-       step too small in the first clean-clone run.
+       transfer bench's fourth group (as the bench then was) at fast
+       stopped there with a time step too small in the first clean-clone
+       run.
      - serious
      - One NMOS steers from the tail itself and the series switch is gone.
      - Row ``converter_inl`` at every corner, every group.

@@ -95,8 +95,8 @@ IREF_PIN_LOG = (CASES / "datasheet_iref_pin.log").read_text()
 def test_transfer_read(tmp_path):
     run(tmp_path, "transfer", "slow", {"post.log": TRANSFER_LOG})
     transfer = datasheet.load_transfer(tmp_path, "slow")
-    assert transfer["vin"][6] == 0.4 and transfer["inl_lsb"][11] == -0.4
-    assert transfer["largest"] == 0.4 and len(transfer["inl_lsb"]) == 18
+    assert transfer["vin"][6] == 0.45 and transfer["inl_lsb"][9] == -0.4
+    assert transfer["largest"] == 0.4 and len(transfer["inl_lsb"]) == 14
 
 
 def test_transfer_missing_point(tmp_path):
@@ -115,7 +115,7 @@ def test_transfer_garbled_point(tmp_path):
 def test_transfer_largest_point_lost(tmp_path):
     log = TRANSFER_LOG.replace("inl_090_lsb = -0.4", "inl_090_lsb = nan")
     run(tmp_path, "transfer", "typical", {"post.log": log})
-    with pytest.raises(DatasheetError, match="points reach 0.3889"):
+    with pytest.raises(DatasheetError, match="points reach 0.375"):
         datasheet.load_transfer(tmp_path, "typical")
 
 
@@ -137,22 +137,21 @@ def group_run(root, corner, group, labels):
     (folder / "post.log").write_text("\n".join(lines) + "\n")
 
 
-GROUPS = [("031", "035", "070", "110"), ("032", "040", "080", "120"), ("033", "050", "090", "130"),
-          ("034", "060", "100", "140")]
+GROUPS = [("031", "034", "060", "105"), ("032", "035", "075", "120"), ("033", "045", "090", "135")]
 
 
 def test_transfer_groups_read(tmp_path):
     for group, labels in enumerate(GROUPS, 1):
         group_run(tmp_path, "slow", group, labels)
     transfer = datasheet.load_transfer(tmp_path, "slow")
-    assert transfer["inl_lsb"][11] == -0.4 and transfer["inl_lsb"][16] == -0.1222
+    assert transfer["inl_lsb"][9] == -0.4 and transfer["inl_lsb"][12] == -0.175
     assert transfer["largest"] == 0.4
 
 
 def test_transfer_group_missing(tmp_path):
-    for group, labels in enumerate(GROUPS[:3], 1):
+    for group, labels in enumerate(GROUPS[:2], 1):
         group_run(tmp_path, "fast", group, labels)
-    with pytest.raises(DatasheetError, match="printed no inl_034_lsb, inl_060_lsb, inl_100_lsb, inl_140_lsb"):
+    with pytest.raises(DatasheetError, match="printed no inl_033_lsb, inl_045_lsb, inl_090_lsb, inl_135_lsb"):
         datasheet.load_transfer(tmp_path, "fast")
 
 
@@ -217,7 +216,7 @@ def test_model_read(tmp_path):
     write_model(tmp_path, "typical", model_record("typical"))
     data = datasheet.load_model(tmp_path, "typical")
     assert data["transfer_inl"]["vin"] == list(TRANSFER_INPUTS)
-    assert data["transfer_inl"]["inl_lsb"][11] == pytest.approx(-0.3 * 0.6 * 0.6)
+    assert data["transfer_inl"]["inl_lsb"][9] == pytest.approx(-0.3 * 0.6 * 0.6)
 
 
 def test_model_without_transfer_inl(tmp_path):
@@ -230,7 +229,7 @@ def test_model_without_transfer_inl(tmp_path):
 
 def test_model_transfer_inl_elsewhere(tmp_path):
     record = model_record("slow")
-    record["transfer_inl"]["vin"][6] = 0.45
+    record["transfer_inl"]["vin"][6] = 0.4
     write_model(tmp_path, "slow", record)
     with pytest.raises(DatasheetError, match="not at the inputs of the transfer bench"):
         datasheet.load_model(tmp_path, "slow")

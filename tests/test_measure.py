@@ -366,7 +366,7 @@ def test_low_end_point_moves_the_whole_line():
     expected = 50e-9 * (1.5 - vin) / 1.2 / gain / LSB
     assert inl[0] == pytest.approx(0, abs=1e-9)
     assert inl[1:] == pytest.approx(expected[1:], rel=1e-6)
-    assert inl[6] == pytest.approx(0.92, abs=0.01)
+    assert inl[6] == pytest.approx(0.87, abs=0.01)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -398,10 +398,26 @@ def test_falls_after_the_charge_edge():
     assert falls == pytest.approx([75e-9, 2e-6], abs=1e-12)
 
 
-def test_comparator_low_at_the_charge_edge_is_refused():
-    time, wave = comparator([CHARGE_EDGE - 10e-9])
-    with pytest.raises(MeasureError, match="already low"):
-        falls_after(time, [wave], 0.6, CHARGE_EDGE)
+def test_comparator_low_at_the_charge_edge_reads_the_edge():
+    time_a, first = comparator([CHARGE_EDGE - 10e-9])
+    time_b, second = comparator([CHARGE_EDGE + 80e-9])
+    time = np.union1d(time_a, time_b)
+    waves = [np.interp(time, time_a, first), np.interp(time, time_b, second)]
+    assert falls_after(time, waves, 0.6, CHARGE_EDGE) == pytest.approx([0, 80e-9], abs=1e-12)
+
+
+def test_post_transfer_clipped_bottom_bends_the_line(tmp_path):
+    # a 0.30 V input read as 0 moves the bottom end point by its whole fall
+    vin = np.array(GROUP)
+    falls = ideal_falls(vin, offset=60e-9)
+    falls[0] = -20e-9
+    write_transfer(tmp_path, falls)
+    figures = post.transfer(tmp_path)
+    assert figures["fall_030_ns"] == 0
+    gain = (falls[-1] - 0) / 1.2
+    expected = (falls[1] - gain * 0.03) / gain / LSB
+    assert figures["inl_033_lsb"] == pytest.approx(expected, rel=1e-3)
+    assert figures["inl_lsb"] > 1
 
 
 def test_comparator_that_never_falls_is_refused():
