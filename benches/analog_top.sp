@@ -15,9 +15,11 @@
 * The iref input stage and its start-up device carry a fraction of a uA at
 * -40 C, and in mismatch samples at slow the operating point then failed
 * and fell back to a transient one in a wrong state. 1 TOhm from every node
-* to ground lets it converge and moves no figure. 10 TOhm still left one
-* span sample in 48 with a ramp 12 % fast.
-.option rshunt=1e12
+* to ground and gmin stepping from the start (no plain Newton attempt) let
+* it converge and move no figure. With 10 TOhm one span sample in 48 came
+* out with a ramp 12 % fast, and with 1 TOhm alone another sample still
+* fell back.
+.option rshunt=1e12 noopiter
 
 * supplies
 VDDA vdda_src 0 {vdd}

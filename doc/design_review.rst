@@ -604,9 +604,11 @@ pending list (``signoff/pending``).
        one of 48 samples at slow and left the ramp 12 % fast, which gave a
        top lead of 2565 ns and a 3 sigma of -1371 ns.
      - serious
-     - 1 TOhm shunts in the analog top's benches in place of 10 TOhm, and
-       the post scripts of the converter benches refuse a run whose
-       operating point fell back to a transient one.
+     - 1 TOhm shunts and gmin stepping from the start in the analog top's
+       benches, and the post scripts of the converter benches refuse a run
+       whose operating point fell back to a transient one (which caught a
+       second sample in a later clean-clone run before gmin stepping was
+       added).
      - Post-script tests; every span, transfer, convert and ripple run.
    * - AA5
      - A series tail switch with a steer behind it left a node of almost
