@@ -45,12 +45,12 @@ SINK_ROWS = [
     ("mean current shift, 100 pF on the pin (%)", "shift_100p_pct", 4),
     ("slope change from 3.0 to 3.6 V with a plain 2/4 NMOS mirror sink (%)", "sink_slope_change_pct", 3),
 ]
-# span bench, 3 sigma top lead of 16 fixed-seed samples at each corner, and the
-# iref error that it leaves room for at about 138 ns per 1 % of iref
+# span bench, 3 sigma top lead of 16 fixed-seed samples at each corner in the clean-clone
+# CI run at revision 3c6becb, and the iref error that it leaves room for at about 138 ns per 1 %
 IREF_ROWS = [
-    ["typical", "1332", "9.6"],
-    ["slow", "91", "0.59"],
-    ["fast", "2575", "18.6"],
+    ["typical", "1386", "10.0"],
+    ["slow", "146", "0.99"],
+    ["fast", "2629", "19.0"],
 ]
 STARTUP_FIGURES = ("startup_error_pct", "first_frame_error_pct", "first_valid_frame", "pin_ramped_v")
 TRANSFER_LABELS = [f"{round(vin * 100):03d}" for vin in TRANSFER_INPUTS]

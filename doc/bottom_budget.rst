@@ -3,92 +3,103 @@ Bottom of the span
 
 A 0.30 V input must leave the comparator high until after the charge
 edge, so that it reads at least 1, and let it fall within three clocks
-less 10 ns, so that it reads at most 3. In ramp volts the window is 5 to
-140 ns of ramp, about 0.5 to 13 mV. This page adds up what sets the fall
-at each corner, as millivolts of ramp above the ramp's own start.
+less 10 ns, so that it reads at most 3. In time after the charge edge the
+window is 5 to 140 ns. This page adds up what sets the fall at each
+corner, as millivolts above the 0.30 V input.
 
 How the terms add up
 --------------------
 
-The hold-side switch of the track-and-hold lowers a held 0.30 V by its
-channel charge. The comparator trips its pedestal above the held value.
-The ramp starts at vstart plus the I R that the ramp current drops across
-the 1 kOhm source during reset (0.94 mV), less the step that the reset
-switch and the charge edge leave when the ramp is released. The fall then
-comes after the comparator's delay, which is worth the delay times the
-slope in ramp volts. Offset mismatch spreads the trip by 3 sigma, taken as
-3.3 mV from the kit's mismatch library (1.10 mV sigma, threshold mismatch
-only).
+The hold-side switch of the track-and-hold moves the held 0.30 V by its
+channel charge at the hold instant. The comparator's pair is off while
+sampling, and from the hold instant to its decision its hold device lifts
+the 2 pF hold (the kick), by about the same for every input. The
+comparator then trips its own static offset above the held value, which
+is small now that the kick does most of the lifting. The ramp starts at
+vstart plus what the reset release leaves on it (the ramp current's I R in
+vstart's 1 kOhm has gone by then). The fall comes after the comparator's
+and level_down's delay, worth the delay times the slope in ramp volts.
 
 .. list-table::
    :header-rows: 1
 
-   * - term (mV of ramp)
+   * - term (mV above 0.30 V)
      - typical
      - slow
      - fast
-   * - comparator pedestal at 0.32 V
-     - +6.75
-     - +6.46
-     - +6.37
-   * - hold-side injection at 0.30 V
-     - -1.18
-     - -0.85
-     - -1.59
-   * - vstart I R during reset
-     - -0.94
-     - -0.94
-     - -0.94
-   * - release and charge-edge step of the ramp
-     - +0.87
-     - +0.67
-     - +1.11
+   * - pedestal of the hold at the hold instant
+     - +3.29
+     - +2.92
+     - +3.74
+   * - kick from the hold instant to the decision
+     - +3.24
+     - +3.03
+     - +3.38
+   * - comparator trip above the held input
+     - -0.72
+     - -0.30
+     - -1.89
+   * - trip
+     - 5.81
+     - 5.65
+     - 5.23
+   * - ramp start
+     - +0.06
+     - +0.27
+     - -0.18
    * - trip above the ramp start
-     - 5.51
-     - 5.34
-     - 4.96
-   * - comparator delay (ns) and its ramp volts
-     - 12.7 ns, +1.22
-     - 17.3 ns, +1.52
-     - 14.4 ns, +1.54
-   * - nominal fall
-     - 6.73
-     - 6.86
-     - 6.50
-   * - 3 sigma of offset
-     - 3.3
-     - 3.3
-     - 3.3
-   * - low side, at least 5 ns of ramp
-     - 3.43 (0.48)
-     - 3.56 (0.44)
-     - 3.20 (0.53)
-   * - high side, at most 140 ns of ramp
-     - 10.03 (13.5)
-     - 10.16 (12.3)
-     - 9.80 (15.0)
+     - 5.74
+     - 5.38
+     - 5.40
+   * - comparator and level_down delay (ns) and its ramp volts
+     - 15.4 ns, +1.48
+     - 19.0 ns, +1.66
+     - 17.2 ns, +1.84
+   * - nominal fall after the charge edge (ns)
+     - 75.0
+     - 80.4
+     - 67.8
+   * - span bench, 16 samples: mean and sigma of the fall (ns)
+     - 81.3, 11.8
+     - 83.9, 11.8
+     - 72.4, 11.6
+   * - 3 sigma low side, at least 5 ns
+     - 46.0
+     - 48.4
+     - 37.7
+   * - 3 sigma high side, at most 140 ns
+     - 116.6
+     - 119.4
+     - 107.1
    * - slope (mV a clock)
      - 4.82
      - 4.38
      - 5.34
 
-Limits are in parentheses. At the slope of each corner the low side is a
-fall 35.6 ns (typical), 40.6 ns (slow) and 30.0 ns (fast) after the charge
-edge, and the high side 104.2, 115.9 and 91.8 ns.
+At 3 sigma both sides keep at least 20 ns to their limits at every
+corner, and the high side at slow is the tightest.
+
+A fall cannot come much earlier than about 30 ns after the charge edge.
+An input whose trip lies closer to the ramp start than the comparator's
+delay allows is already low when charge starts and reads 0, and for an
+input near the ramp start the first stage also needs most of the three
+clocks from the hold instant to settle after its pair is switched on.
+Standalone copies of the analog top holding 0.294 to 0.303 V put that
+edge at about 30 ns at typical, slow and at ff, 3.6 V, -40 C, the same as
+for a comparator whose pair is on all the time (``doc/notes/comp_kick_input.rst``).
+The 3 sigma low side therefore needs to stay well above 30 ns, not only
+above the 5 ns of the row.
 
 Where the figures come from
 ---------------------------
 
-Every figure is from one run of one bench at the corner's own supply and
-temperature, with 50 MOhm on iref and 1 kOhm behind vstart: the pedestal
-and delay from ``comp_delay`` (schematic), the hold-side injection from
-``hold`` (its pedestal_030_mv, schematic), and the ramp start, I R, step
-and slope from ``ramp_inl`` (extracted ramp core). The span bench in 16
-fixed-seed samples at the same revision gives 3 sigma falls of 32.7 to
-117.9 ns at typical, 36.3 to 124.1 ns at slow and 33.4 to 95.7 ns at fast.
-It also carries the comparator's kick on the held input as the ramp nears
-it, which this table leaves out, and its sigma from 16 samples is known
-to about 18 %.
-
-The high side at slow is the tightest. Slowing the fast ramp to 4.69 mV a
-clock with a trim would move its high side from 91.8 to about 104 ns.
+The pedestal, kick, static offset, delays and ramp start are the model
+bench's block decks (``model`` in the clean-clone CI run at revision
+3c6becb), with the schematic track-and-hold and comparator and the extracted
+ramp core. The pedestal is the hold 5 ns after the hold instant less
+0.30 V, which already holds the start of the kick, and the kick the rise
+from then until the comparator decides, on
+an ideal ramp of nominal slope. The slope is the ``ramp_inl`` bench's and
+the span figures are the ``span`` bench's 16 fixed-seed samples in the
+same run, whose sigma is known to about 18 %. The nominal fall is the sum
+of the terms, not a run of its own.

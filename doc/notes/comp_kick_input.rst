@@ -67,10 +67,17 @@ pedestal was lowered from 0.15 um longer than the ramp-side device to
 Results
 -------
 
-The runs behind the figures above were standalone copies of the span
-bench's analog tops with inputs from 0.294 to 0.303 V and the sample
-phase moved, which are not kept in the project, and ``signoff sim
-signoff/cerslope.toml span --samples 0`` at each corner. The figures of
-the finished design (transfer bench, span rows in 16 samples, the
-model's kick) are in the README's results and in the bottom-of-span
-budget.
+In the clean-clone CI run at revision 3c6becb (schematic blocks, extracted
+ramp core) the converter's INL after the end-point fit (``converter_inl``,
+fourteen inputs) is 0.059, 0.049 and 0.088 LSB at typical, slow and fast,
+and the model gives 0.082, 0.062 and 0.104 LSB at the same inputs. When
+its comparator decides, a held 0.30 V sits 6.5 mV above vin at typical
+and a held 1.5 V 10.8 mV, almost linearly in between (the model's kick
+deck). The span
+bench's 0.30 V fall lies 46 to 117 ns after the charge edge at typical,
+48 to 119 ns at slow and 38 to 107 ns at fast (3 sigma of 16 samples).
+
+The first cuts above were judged with standalone copies of the span
+bench's analog tops holding 0.294 to 0.303 V with the sample phase moved,
+which are not kept in the project, and with ``signoff sim
+signoff/cerslope.toml span --samples 0`` and ``transfer`` at each corner.

@@ -34,10 +34,10 @@ Everything else is deliberately plain.
 ## Results
 
 The figures below come from one run of `.ci/run` (which calls `make test`)
-in a clean clone with an empty HOME, at revision 979e987 on 2026-12-26. It
-took 19.2 minutes on 8 cores (97.8 CPU minutes), and both configurations
-ended SIGNOFF PASS. Each row is judged at every corner it names, and a
-figure is that corner's worst. "Extracted core" means the capacitance
+in a clean clone with an empty HOME, at revision 3c6becb on 2026-12-26.
+It took 31.5 minutes on 8 cores, and both configurations ended
+SIGNOFF PASS. Each row is judged at every corner it names, and a figure
+is that corner's worst. "Extracted core" means the capacitance
 extraction of the drawn ramp core; every other block is its schematic
 with estimated wire loads, and every bench that uses the ramp simulates
 the extracted core. "Transistors with logic" means the whole converter on
@@ -52,29 +52,29 @@ Rows of the specification:
 
 | row | limit | typical | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| ramp_inl (mV) | at most 2.3 | 0.26 | 0.21 | 0.35 | extracted core with the comparator and array | met |
+| ramp_inl (mV) | at most 2.3 | 0.27 | 0.21 | 0.37 | extracted core with the comparator and array | met |
 | ramp_supply, slope change 3.0 to 3.6 V (%) | at most 1 | 0.086 | 0.079 | 0.113 | extracted core | met |
-| ripple_code (LSB) | at most 1 | 0 | 1 | not judged | transistors with logic | met |
-| code_mid, 0.9 V | 102 to 154 | 128 | 141 | 116 | transistors with logic | met |
-| power (uW) | at most 360 | 113.2 | not judged | not judged | transistors, gate netlist for the control | met |
-| typ_code_045 | 26 to 38 | 34 | not judged | not judged | transistors with logic | met |
-| typ_code_090 | 122 to 134 | 128 | not judged | not judged | transistors with logic | met |
-| typ_code_135 | 218 to 230 | 222 | not judged | not judged | transistors with logic | met |
-| comp_delay (ns), five span points at -40 and 125 C | at most 40 | 18.2 | 18.4 | 19.8 | schematic | met |
-| comp_delay_mismatch (ns), 16 samples | at most 40 | 16.8 | not judged | not judged | schematic | met |
-| model_agreement (LSB) | at most 0.25 | 0.017 | 0.010 | 0.028 | model against the extracted core | met |
-| dnl (LSB), stretch | at most 0.5 | 0.011 | 0.014 | 0.012 | model | met |
-| noise (LSB rms), stretch | at most 0.2 | 0.062 | 0.055 | 0.071 | model, estimated from .noise | met |
+| ripple_code (LSB) | at most 1 | 0 | 0 | not judged | transistors with logic | met |
+| code_mid, 0.9 V | 102 to 154 | 127 | 139 | 115 | transistors with logic | met |
+| power (uW) | at most 360 | 113.3 | not judged | not judged | transistors, gate netlist for the control | met |
+| typ_code_045 | 26 to 38 | 33 | not judged | not judged | transistors with logic | met |
+| typ_code_090 | 122 to 134 | 127 | not judged | not judged | transistors with logic | met |
+| typ_code_135 | 218 to 230 | 221 | not judged | not judged | transistors with logic | met |
+| comp_delay (ns), five span points at -40 and 125 C | at most 40 | 19.0 | 19.3 | 20.7 | schematic | met |
+| comp_delay_mismatch (ns), 16 samples | at most 40 | 17.7 | not judged | not judged | schematic | met |
+| model_agreement (LSB) | at most 0.25 | 0.018 | 0.011 | 0.030 | model against the extracted core | met |
+| dnl (LSB), stretch | at most 0.5 | 0.008 | 0.011 | 0.008 | model | met |
+| noise (LSB rms), stretch | at most 0.2 | 0.062 | 0.056 | 0.072 | model, estimated from .noise | met |
 | logic_bench (failures) | 0 | 0 | | | RTL in Icarus | met |
 | logic_reset (outputs) | 0 | 0 | | | RTL and gate netlist in Icarus | met |
-| flow_setup (ns) | at least 0 | 44.17 (the flow's slow and fast corners) | | | OpenROAD flow, routed, 5 % derate | met |
+| flow_setup (ns) | at least 0 | 44.16 (the flow's slow and fast corners) | | | OpenROAD flow, routed, 5 % derate | met |
 | flow_hold (ns) | at least 0 | 0.118 (the flow's slow and fast corners) | | | OpenROAD flow, routed, 5 % derate | met |
 | flow_route (violations) | 0 | 0 | | | OpenROAD flow | met |
 | zero_030, 0.30 V | at most 3 | 2 | 2 | 2 | transistors with logic | met |
 | top_150, 1.5 V crossed | at least 1 | 1 | 1 | 1 | transistors with logic | met |
-| span_bottom (ns), 3 sigma of 16 samples | at least 5 | 32.7 | 36.3 | 33.4 | analog top without logic | met |
-| span_bottom_high (ns), 3 sigma of 16 samples | at most 140 | 117.9 | 124.1 | 95.7 | analog top without logic | met |
-| span_top (ns), 3 sigma of 16 samples | at least 10 | 1332 | 91.1 | 2575 | analog top without logic | met |
+| span_bottom (ns), 3 sigma of 16 samples | at least 5 | 46.0 | 48.4 | 37.7 | analog top without logic | met |
+| span_bottom_high (ns), 3 sigma of 16 samples | at most 140 | 116.6 | 119.4 | 107.1 | analog top without logic | met |
+| span_top (ns), 3 sigma of 16 samples | at least 10 | 1386 | 146.1 | 2629 | analog top without logic | met |
 | shift_up, level_up rise (ns) | at most 5 | 0.71 | 1.06 | 0.63 | schematic | met |
 | shift_up_fall (ns) | at most 5 | 0.99 | 1.68 | 0.81 | schematic | met |
 | shift_down, level_down rise (ns) | at most 5 | 0.14 | 0.27 | 0.09 | schematic | met |
@@ -84,23 +84,29 @@ The project's own rows:
 
 | row | limit | typical | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| ramp_inl_budget (mV), the plan's INL budget | at most 1.0 | 0.26 | 0.21 | 0.35 | extracted core | met |
-| comp_current (uA), before and after the decision | at most 25 | 18.1, 22.5 | 17.8, 22.1 | 18.4, 22.8 | schematic | met |
-| hold_droop (LSB), vin stepped to a rail after the hold instant | at most 0.25 | 0.0026 | 0.0021 | 0.0019 | schematic, comparator as load | met |
-| startup_error_pct (%), first published frame after power-up | at most 0.1 | 0.014 | 0.019 | 0.013 | transistors with logic, transistor iref sink | met |
+| converter_inl (LSB), INL after the end-point fit at 0.3 and 1.5 V | at most 0.25 | 0.059 | 0.049 | 0.088 | analog top without logic, fourteen inputs in three groups | met |
+| ramp_inl_budget (mV), the plan's INL budget | at most 1.0 | 0.27 | 0.21 | 0.37 | extracted core | met |
+| comp_current (uA), before and after the decision | at most 25 | 18.1, 22.5 | 17.8, 22.1 | 18.5, 22.8 | schematic | met |
+| hold_droop (LSB), vin stepped to a rail after the hold instant | at most 0.25 | 0.0028 | 0.0022 | 0.0036 | schematic, comparator as load | met |
+| startup_error_pct (%), first published frame after power-up | at most 0.1 | 0.020 | 0.022 | 0.019 | transistors with logic, transistor iref sink | met |
 | bypass_leak (pA), ff at 3.6 V and 125 C | at most 10 | not judged | not judged | 7.53 | schematic | met |
 | model_inl (mV), and the goal on it | at most 2.3 | 0.18 | 0.16 | 0.22 | model | met |
-| model_agreement_close (LSB) | at most 0.15 | 0.017 | 0.010 | 0.028 | model against the extracted core | met |
+| model_agreement_close (LSB) | at most 0.15 | 0.018 | 0.011 | 0.030 | model against the extracted core | met |
 | model_zero_030, the model's code for 0.30 V | 1 to 3 | 2 | 2 | 2 | model | met |
 
 model_inl carries the specification's 2.3 mV on the model's own ramp INL,
 and a goal of the configuration bounds it too (signoff's goals read only
 row figures). model_agreement_close holds the model to 0.15 LSB, tighter
-than the specification. The three planted faults of this configuration
-are caught in the same run: the track-and-hold's sample phases swapped
-(`tests/faults/swapped_sample_phases.patch`) by hold_droop (500 to 673 LSB),
+than the specification. The model's own INL after the end-point fit at
+the transfer bench's fourteen inputs is 0.082, 0.062 and 0.104 LSB at
+typical, slow and fast (`transfer_inl_lsb`, printed and not judged). The
+four planted faults of this configuration are caught in the same run:
+the comparator's tail steer left off, so the pair conducts at the hold
+instant (`tests/faults/comp_pair_on_at_hold.patch`), by converter_inl
+(0.58 to 0.88 LSB); the track-and-hold's sample phases swapped
+(`tests/faults/swapped_sample_phases.patch`) by hold_droop (576 to 704 LSB);
 the hold-side switch drawn wide (`tests/faults/hold_switch_wide.patch`)
-by model_zero_030 (code 0 at every corner), and the comparator's
+by model_zero_030 (code 0 at every corner); and the comparator's
 synchroniser counted as one cycle by logic_bench (18 failures).
 
 ### Configuration ramp_core (`signoff/ramp_core.toml`)
@@ -109,7 +115,7 @@ synchroniser counted as one cycle by logic_bench (18 failures).
 |---|---|---|---|---|---|---|
 | kit DRC of the ramp core | no error | no error | | | layout | met |
 | netgen LVS of the ramp core | match | match | | | layout | met |
-| ramp_inl (mV) | at most 2.3 | 0.26 | 0.21 | 0.35 | extracted core | met |
+| ramp_inl (mV) | at most 2.3 | 0.27 | 0.21 | 0.37 | extracted core | met |
 
 Its planted fault, the ramp halves' gates on the diode track, is caught by
 the LVS check, and the project's LU.b and wide-metal check finds no
@@ -119,34 +125,36 @@ violation on the core.
 
 One item stays on the pending list, `signoff/pending`, which `make test`
 prints: `iref_tolerance`. Without calibration the top of the span at the
-slow corner holds only while iref is at most about 0.6 % low (the 3 sigma
-top lead of 91.1 ns above, at about 139 ns per 1 % of iref). The slope
+slow corner holds only while iref is at most about 1.0 % low (the 3 sigma
+top lead of 146.1 ns above, at about 139 ns per 1 % of iref). The slope
 calibration that closes it is not built yet.
 
 ### Other figures of the same run
 
 At typical the ramp current ripple for 50 mVpp at 1 MHz on vdda is
 0.27 % (0.28 % at slow, 0.26 % at fast), and the comparator's own coupling
-from vdda adds 1.75 % of the ramp current (1.78 % at slow). Reset settles
-from 1.75 V to 0.1 LSB in 118 ns at typical (124 ns at slow), inside the
-converter's 250 ns reset. The ramp-side input of the comparator keeps at
+from vdda adds 1.76 % of the ramp current (1.79 % at slow). Reset settles
+from 1.75 V to 0.1 LSB in 118 ns at typical (125 ns at slow), inside the
+converter's 300 ns reset. The ramp-side input of the comparator keeps at
 least 0.66 V between source and drain over the fit window at every corner
-(`ramp_input_vsd_min_v` of ramp_inl). The power figure is 89.1 uW on vdda,
-0.3 uW of shifters and interface cells on vddd, and 23.8 uW from the
-control's gate netlist. The model at typical gives
-these noise parts at mid-scale: kT/C of the hold 44.6 uV and of the array
-20.6 uV, the comparator 195 uV and the ramp current 115 uV (65 uV with
-the gate-line filter's rhigh made noiseless).
+(`ramp_input_vsd_min_v` of ramp_inl). The power figure is 89.5 uW from the
+converter frame and 23.8 uW from the control's gate netlist. The model at
+typical gives these noise parts at
+mid-scale: kT/C of the hold 44.7 uV and of the array 20.6 uV, the
+comparator 199 uV and the ramp current 116 uV (65 uV with the gate-line
+filter's rhigh made noiseless). The bottom of the span is added up term by
+term in `doc/bottom_budget.rst`.
 
 The datasheet (`doc/datasheet.rst`, made by `make datasheet` at revision
-86795ce) adds the codes at each corner, the start-up table and the pin
-requirements. The crossings of the specification's ranges rerun after the
-surroundings change are in `doc/crossings.rst`: ramp_inl at ff, 3.6 V and
--40 C is 0.229 mV on the extracted core, and span in 16 samples meets
-every span row at ss, 3.0 V, 125 C and at ff with wcs passives.
-`make corners` has not been run since that change; its document,
-`doc/corners.rst`, held tables of the earlier circuits and was taken out
-of the tree, and the CI run above is the corner run of this revision.
+3c6becb) adds the codes at each corner, the converter's INL after
+the end-point fit at each corner beside the model's, the start-up table
+and the pin requirements. The crossings of the specification's ranges in
+`doc/crossings.rst` were run before the comparator's pair was switched
+off while sampling and before the frame change, and have not been run
+again. The wake-up of the comparator at ff, 3.6 V, -40 C was checked with
+standalone decks (`doc/notes/comp_kick_input.rst`). `make corners` has
+not been run either, and the CI run above is the corner run of this
+revision.
 
 ### Bench run times
 
@@ -156,17 +164,18 @@ Wall time of each bench's run at typical in the CI run above, where
 | bench | what it runs | wall time a run |
 |---|---|---|
 | ramp_inl | ramp, array and comparator load, 290 charge cycles | 3 s |
-| ramp_supply | the ramp at 3.0 and 3.6 V, and an .ac run from vdda | 7 s |
+| ramp_supply | the ramp at 3.0 and 3.6 V, and an .ac run from vdda | 12 s |
 | gate_leak | DC run of the filter bypass at fast | under 1 s |
-| comp_delay | five comparators on a nominal ramp, with DC trip points | 5 s (9 s at -40 C, 6 to 13 s a mismatch sample) |
-| level_shift | both shifters with kit-cell drivers and loads | 1 s |
-| span | two analog tops through one frame, PWL phases, no logic | 19 s a sample |
-| hold | track-and-hold with the comparator as load, vin stepped to each rail | 51 s |
-| startup | two whole converters with the RTL, one powered up from 0 V | 8.2 min |
-| convert | whole converter with the RTL, five conversions | 7.9 min (7.3 min at slow) |
-| ripple | whole converter with the RTL, four conversions with supply ripple | 6.7 min |
-| power | the converter frame and the control's gate netlist side by side | 14.5 min |
-| model | the model's block decks and the transistor ramp, then the model | 21 s |
+| comp_delay | five comparators on a nominal ramp, with DC trip points | 10 s (13 s at -40 C, 8 to 12 s a mismatch sample) |
+| level_shift | both shifters with kit-cell drivers and loads | 3 s |
+| span | two analog tops through one frame, PWL phases, no logic | 24 to 38 s a sample |
+| transfer | six analog tops through one frame, PWL phases, no logic | 2.2 to 2.7 min a group |
+| hold | track-and-hold with the comparator as load, vin stepped to each rail | 67 s |
+| startup | two whole converters with the RTL, one powered up from 0 V | 11.2 min |
+| convert | whole converter with the RTL, five conversions | 10.8 min (10.2 min at slow) |
+| ripple | whole converter with the RTL, four conversions with supply ripple | 9.3 min |
+| power | the converter frame and the control's gate netlist side by side | 17.4 min |
+| model | the model's block decks and the transistor ramp, then the model | 69 s |
 | logic | RTL testbench, and the reset test on the RTL and the synthesised gate netlist in Icarus | under 1 s after synthesis |
 
 The gate-level power deck runs with KLU, the trapezoidal rule and a
@@ -257,12 +266,14 @@ The user removes gain and offset with a two-point end-point fit at 0.3 V
 and 1.5 V. That fit is right only while neither end clips: a 0.3 V input
 must leave the comparator high until after the charge edge, and a 1.5 V
 input must trip it before charge edge 281. A clipped end moves every
-corrected reading by up to the clipped amount. The comparator's kick lifts
-every held input by 5 to 9 mV before its decision, and the comparator
-trips about 1.2 mV above the held input (a built-in pedestal). Together
-they put the 0.3 V fall about 1.5 clocks after the charge edge, and the
-offset sigma is held to 1.5 mV so that three sigma of mismatch still lands
-inside the window. The span bench runs two copies of the analog top
+corrected reading by up to the clipped amount. The track-and-hold's
+pedestal and the comparator's kick lift a held input by 6 to 12 mV
+before its decision, almost linearly from 0.3 to 1.5 V, and the
+comparator then trips within 2 mV of the held value (its built-in
+pedestal, -1.9 to -0.3 mV over the corners). Together they put the 0.3 V
+fall 1.4 to 1.7 clocks after the charge edge, and the offset sigma is held
+to 1.5 mV so that three sigma of mismatch still lands inside the window
+(`doc/bottom_budget.rst`). The span bench runs two copies of the analog top
 through one frame in 16 mismatch samples at every corner and judges both
 ends.
 
@@ -309,7 +320,7 @@ if-condition reads as false and stays hidden there.
 | th | `circuits/th.sp` | T-switch into 2 pF of cap_cmim: the hold-side transmission gate on sample, an input-side one that opens at the charge edge, and an NMOS shunt that holds the middle node on vstart while charge is high |
 | ramp | `circuits/ramp.sp` | common-gate iref input on a bias with a start-up device, cascode mirror of 20/20 units (reference and ramp units as two 10/20 halves each), cascode bias branch, gate-line filter to vdda with its bypass switch, steering pair, 1.875 uA comparator bias leg; drawn in `layout/ramp.tcl` |
 | ramp_reset | `circuits/ramp_reset.sp` | 16 cap_cmim units and the NMOS reset switch to vstart |
-| comparator | `circuits/comparator.sp` | 44/1 PMOS input pair with the ramp on the diode side of a 10/10 NMOS mirror, a resistor across the first stage, NMOS common-source second stage with a current-capped diode, two inverters, and a built-in pedestal of about 6.5 mV |
+| comparator | `circuits/comparator.sp` | 44/1 PMOS input pair with the ramp on the diode side of a 10/10 NMOS mirror, its tail current steered into the mirror's diode side while sampling, a resistor across the first stage, NMOS common-source second stage with a current-capped diode, two inverters |
 | level_up | `circuits/level_up.sp` | 1.2 V to 3.3 V, both output polarities |
 | level_down | `circuits/level_down.sp` | 3.3 V to 1.2 V |
 | cerslope | `circuits/cerslope.sp` | analog top with estimated wire loads outside the drawn ramp core, included by the converter benches |
