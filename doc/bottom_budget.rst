@@ -16,9 +16,10 @@ sampling, and from the hold instant to its decision its hold device lifts
 the 2 pF hold (the kick), by about the same for every input. The
 comparator then trips its own static offset above the held value, which
 is small now that the kick does most of the lifting. The ramp starts at
-vstart plus what the reset release leaves on it (the ramp current's I R in
-vstart's 1 kOhm has gone by then). The fall comes after the comparator's
-and level_down's delay, worth the delay times the slope in ramp volts.
+vstart, plus the I R that the ramp current drops across vstart's 1 kOhm
+until the charge edge, less the step that the reset switch leaves at its
+release. The fall comes after the comparator's and level_down's delay,
+worth the delay times the slope in ramp volts.
 
 .. list-table::
    :header-rows: 1
@@ -86,20 +87,20 @@ input near the ramp start the first stage also needs most of the three
 clocks from the hold instant to settle after its pair is switched on.
 Standalone copies of the analog top holding 0.294 to 0.303 V put that
 edge at about 30 ns at typical, slow and at ff, 3.6 V, -40 C, the same as
-for a comparator whose pair is on all the time (``doc/notes/comp_kick_input.rst``).
-The 3 sigma low side therefore needs to stay well above 30 ns, not only
-above the 5 ns of the row.
+for a comparator whose pair is on all the time
+(``doc/notes/comp_kick_input.rst``). The 3 sigma low side therefore needs
+to stay well above 30 ns, not only above the 5 ns of the row.
 
 Where the figures come from
 ---------------------------
 
 The pedestal, kick, static offset, delays and ramp start are the model
 bench's block decks (``model`` in the clean-clone CI run at revision
-3c6becb), with the schematic track-and-hold and comparator and the extracted
-ramp core. The pedestal is the hold 5 ns after the hold instant less
-0.30 V, which already holds the start of the kick, and the kick the rise
-from then until the comparator decides, on
-an ideal ramp of nominal slope. The slope is the ``ramp_inl`` bench's and
-the span figures are the ``span`` bench's 16 fixed-seed samples in the
-same run, whose sigma is known to about 18 %. The nominal fall is the sum
-of the terms, not a run of its own.
+3c6becb), with the schematic track-and-hold and comparator and the
+extracted ramp core. The pedestal is the hold 5 ns after the hold instant
+less 0.30 V, which already holds the start of the kick, and the kick the
+rise from then until the comparator decides, on an ideal ramp of nominal
+slope. The slope is the ``ramp_inl`` bench's and the span figures are the
+``span`` bench's 16 fixed-seed samples in the same run, whose sigma is
+known to about 18 %. The nominal fall is the sum of the terms, not a run
+of its own.
