@@ -225,7 +225,8 @@ def full_inputs(codes):
 
 def plot_transfer_inl(transfers, models, full, path):
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    axes.plot(full_inputs(full["code"]), full["inl_lsb"], color="grey", linewidth=0.8,
+    # A fall later than the line moves a code edge to a lower input, so the sweep's sign is turned.
+    axes.plot(full_inputs(full["code"]), [-value for value in full["inl_lsb"]], color="grey", linewidth=0.8,
               label="typical, model, full code sweep")
     for corner in CORNERS:
         transfer = transfers[corner]
@@ -487,7 +488,8 @@ line through the falls for 0.30 V and 1.50 V. The model figures are the
 model bench's INL at the same inputs after the same fit (crosses). The
 grey curve is the model's full code sweep at typical, with its codes
 placed on the input axis along the line from the code for 0.3 V to the
-code for 1.5 V.
+code for 1.5 V, and its sign turned: a fall later than the line moves a
+code edge to a lower input.
 
 .. image:: {plots['transfer_inl'].name}
 
