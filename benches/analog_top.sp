@@ -1,7 +1,7 @@
 * cerslope analog top under PWL phases, without logic
-* Included by the span and hold benches, which define the frame timing
-* tstart, tedge, tsample_end, treset_end and tcharge, and place analog_copy once for
-* each input. The phases are PWL sources at vddd, through the same kit
+* Included by the span, hold and transfer benches, which define the frame
+* timing tstart, tedge, tsample_end, treset_end and tcharge, and place
+* analog_copy once for each input. The phases are PWL sources at vddd, through the same kit
 * inverter pairs as in the converter benches.
 .include $ROOT/circuits/th.sp
 .include $ROOT/circuits/ramp.sp

@@ -10,7 +10,7 @@ from pathlib import Path
 import matplotlib
 
 from .measure import SPAN_HIGH, SPAN_LOW
-from .post import TRANSFER_INPUTS
+from .post import TRANSFER_INPUTS, transfer_label
 from .sweep import figures_of
 
 matplotlib.use("Agg")
@@ -53,7 +53,7 @@ IREF_ROWS = [
     ["fast", "2629", "19.0"],
 ]
 STARTUP_FIGURES = ("startup_error_pct", "first_frame_error_pct", "first_valid_frame", "pin_ramped_v")
-TRANSFER_LABELS = [f"{round(vin * 100):03d}" for vin in TRANSFER_INPUTS]
+TRANSFER_LABELS = [transfer_label(vin) for vin in TRANSFER_INPUTS]
 TRANSFER_FIGURES = tuple(f"inl_{label}_lsb" for label in TRANSFER_LABELS) + ("inl_lsb",)
 KICK_FIGURES = ("kick_030_mv", "kick_090_mv", "kick_150_mv")
 MODEL_FIGURES = ("transistor_inl_mv", "inl_mv", "inl_agreement_lsb", "dnl_lsb", "noise_lsb_rms", "c_ramp_pf",

@@ -20,6 +20,11 @@ TRANSFER_INPUTS = [0.30, 0.31, 0.32, 0.33, 0.34, 0.35, 0.45, 0.60, 0.75, 0.90, 1
 TRANSFER_COPIES = 6
 
 
+def transfer_label(vin):
+    """Name part of a transfer input's figures, 030 for 0.30 V."""
+    return f"{round(vin * 100):03d}"
+
+
 def ramp_figures(folder, name):
     time, volts = read_columns(folder / name, 2)
     fit = ramp_fit(time, volts)
@@ -94,7 +99,7 @@ def transfer(folder):
     inl = end_point_inl(inputs, falls)
     figures = {}
     for vin, fall, error in zip(inputs, falls, inl):
-        label = f"{round(vin * 100):03d}"
+        label = transfer_label(vin)
         figures[f"fall_{label}_ns"] = fall * 1e9
         figures[f"inl_{label}_lsb"] = error
     figures["inl_lsb"] = float(abs(inl).max())
