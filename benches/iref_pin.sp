@@ -35,6 +35,8 @@ VDDD vddd 0 {vddd}
 * The ramp current is read in the source that holds vramp. XPIN has the
 * bench sink's own 1 pF on the pin, and XLOADED 99 pF more. In the transient
 * their supplies carry 50 mVpp at 1 MHz, and the STILL twins stay quiet.
+* The datasheet leaves out XLOADED's figures: they start from the operating
+* point, which power-up does not reach with 100 pF on the pin.
 VDDAP vddap 0 dc {vdd} ac 1 sin({vdd} 25m 1meg)
 RCHARGEP vddap chargep 1k
 RCHARGEBP 0 chargebp 1k

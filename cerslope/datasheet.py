@@ -36,21 +36,20 @@ PINS = [
     ["code[7:0], over", "1.2 V", "nine-bit result, 0 to 281, or 511 with no crossing"],
     ["valid", "1.2 V", "one-cycle pulse when the result updates"],
 ]
-IREF_PIN_FIGURES = ("pin_30_v", "pin_33_v", "pin_36_v", "ripple_1p_pct", "ripple_100p_pct", "shift_1p_pct",
-                    "shift_100p_pct", "sink_slope_change_pct")
+IREF_PIN_FIGURES = ("pin_30_v", "pin_33_v", "pin_36_v", "ripple_1p_pct", "shift_1p_pct", "sink_slope_change_pct")
 SINK_ROWS = [
     ("ramp current ripple, 1 pF on the pin (%)", "ripple_1p_pct", 3),
-    ("ramp current ripple, 100 pF on the pin (%)", "ripple_100p_pct", 3),
     ("mean current shift, 1 pF on the pin (%)", "shift_1p_pct", 4),
-    ("mean current shift, 100 pF on the pin (%)", "shift_100p_pct", 4),
     ("slope change from 3.0 to 3.6 V with a plain 2/4 NMOS mirror sink (%)", "sink_slope_change_pct", 3),
 ]
-# span bench, 3 sigma top lead of 16 fixed-seed samples at each corner in the clean-clone
-# CI run at revision 3c6becb, and the iref error that it leaves room for at about 138 ns per 1 %
+# 3 sigma top lead and the iref error that it leaves room for, (lead - 10 ns) / 140.4 ns a percent, rounded
+# down. typical and fast: the span row's 16 fixed-seed samples in the clean-clone CI run at revision 3c6becb
+# (9.80 and 18.65 %). slow: the span bench at revision 345fc1d, 251.1 ns without mismatch less three times
+# the sigma of 61 fixed-seed samples, 38.4 ns (0.90 %).
 IREF_ROWS = [
-    ["typical", "1386", "10.0"],
-    ["slow", "146", "0.99"],
-    ["fast", "2629", "19.0"],
+    ["typical", "1386", "16 samples of CI's span row", "9"],
+    ["slow", "136", "lead without mismatch less 3 sigmas of 61 samples", "0.8"],
+    ["fast", "2629", "16 samples of CI's span row", "18"],
 ]
 STARTUP_FIGURES = ("startup_error_pct", "first_frame_error_pct", "first_valid_frame", "pin_ramped_v")
 TRANSFER_LABELS = [transfer_label(vin) for vin in TRANSFER_INPUTS]
@@ -407,15 +406,36 @@ more over the supply than with the bench's 50 MOhm (0.086, 0.079 and
 
 {table(["figure", "typical", "slow", "fast"], sink_rows)}
 
-Up to 100 pF on the pin is allowed. The benches of CI load it with 1 pF
-and return 50 MOhm to the pin's own operating point. Without calibration
-the top of the span needs iref within the accuracy below, which is the
-3 sigma top lead of 16 fixed-seed samples of the span bench (schematic,
-extracted ramp core) less its 10 ns limit, at about 138 ns per 1 % of
-iref. A high iref only moves the bottom of the span by its own share, so
-the low side binds.
+Keep the capacitance on the pin small. The rows are judged with 1 pF on
+it. The benches of CI return 50 MOhm to the pin's own operating point,
+and the startup bench powers the converter up with a plain 2/4 NMOS
+mirror sink. No larger capacitance has been run from power-up. 100 pF on the pin fails: after power-up the input bias
+relaxes instead of starting, and the ramp current never settles. The
+common-gate input's gate follows the mirror current, so more mirror
+current pushes more current into the pin, and that loop starts only while
+the sink can pull the pin along with it.
 
-{table(["corner", "3 sigma top lead (ns)", "iref may be low by at most (%)"], IREF_ROWS)}
+Without calibration the top of the span needs iref within the accuracy
+below. The 1.50 V comparator must fall at least 10 ns before charge edge
+281, which comes 14.05 us after the charge edge. A low iref stretches the
+ramp's time by its own share, so iref may be low by the 3 sigma top lead
+less those 10 ns, over 140.4 ns a percent. A high iref only moves the
+bottom of the span by its own share, so the low side binds. The leads
+come from the span bench (schematic, extracted ramp core).
+
+{table(["corner", "3 sigma top lead (ns)", "from", "iref may be low by at most (%)"], IREF_ROWS)}
+
+At slow, where the lead is short, two runs of the span bench at revision
+345fc1d give it: 251.1 ns without mismatch, and a sigma of 38.4 ns over 61
+fixed-seed samples. The other 3 of those 64 runs stopped, because their
+operating point fell back to a transient one. The mirror ratio's sigma of
+0.25 %, from the kit's mismatch library, alone gives 34.5 ns of that
+sigma. The figures give 0.90 %, and the table gives 0.8 %, which still
+holds with a sigma 12 % higher, since 61 samples know the sigma only to
+about 9 %. At typical and fast the lead is long, the 3 sigma lead is that
+of the 16 samples of CI's span row, and rounding down to a whole percent
+leaves at least 91 ns of lead, room for a sigma 30 ns above the samples'
+own.
 
 **vstart.** Drive it with 0.3 V from at most 1 kOhm. At each reset the
 array returns its charge to the pin, up to 9.8 pF times the ramp's top

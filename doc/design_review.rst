@@ -439,7 +439,7 @@ pending list (``signoff/pending``).
        0.22 % with 2 pF on the old pin.
      - minor
      - The pin is now held by the common-gate input. The shift is
-       -0.002 % with 1 pF and -0.011 % with 100 pF.
+       -0.002 % with 1 pF on the pin.
      - Datasheet, iref pin table (one-off runs of the schematic ramp).
    * - W8
      - The reference and ramp units were single adjacent devices, so a
@@ -619,3 +619,10 @@ pending list (``signoff/pending``).
      - serious
      - One NMOS steers from the tail itself and the series switch is gone.
      - Row ``converter_inl`` at every corner, every group.
+   * - AB1
+     - 100 pF on iref stops the input bias starting after power-up; slow
+       iref accuracy rested on one 16-sample sigma.
+     - serious
+     - Pin capacitance kept small (1 pF run); slow accuracy from 61
+       samples.
+     - Row ``startup_error_pct``; the datasheet's span runs.

@@ -166,8 +166,8 @@ def test_transfer_largest_disagrees(tmp_path):
 def test_iref_pin_read(tmp_path):
     run(tmp_path, "iref_pin", "typical", {"run.log": IREF_PIN_LOG})
     pins = datasheet.load_iref_pin(tmp_path, "typical")
-    assert pins["pin_33_v"] == 0.7231093 and pins["ripple_100p_pct"] == 0.298816
-    assert pins["shift_100p_pct"] == -0.00750876 and pins["sink_slope_change_pct"] == 0.115182
+    assert pins["pin_33_v"] == 0.7231093 and pins["ripple_1p_pct"] == 0.270758
+    assert pins["shift_1p_pct"] == -0.00142922 and pins["sink_slope_change_pct"] == 0.115182
 
 
 def test_iref_pin_failed_measure(tmp_path):
@@ -178,8 +178,8 @@ def test_iref_pin_failed_measure(tmp_path):
 
 
 def test_iref_pin_out_of_range(tmp_path):
-    run(tmp_path, "iref_pin", "fast", {"run.log": IREF_PIN_LOG.replace("0.298816", "1e999")})
-    with pytest.raises(DatasheetError, match="ripple_100p_pct out of range"):
+    run(tmp_path, "iref_pin", "fast", {"run.log": IREF_PIN_LOG.replace("0.270758", "1e999")})
+    with pytest.raises(DatasheetError, match="ripple_1p_pct out of range"):
         datasheet.load_iref_pin(tmp_path, "fast")
 
 
@@ -305,7 +305,8 @@ def test_document(tmp_path):
     assert "typical  0.714             0.723             0.733" in text
     assert "typical  0.400                           0.108" in text
     assert "typical  6.51                7.02                7.48" in text
-    assert "-0.0075" in text and "0.115" in text
+    assert "-0.0014" in text and "0.115" in text
+    assert "100 pF on the pin (%)" not in text
     assert (tmp_path / "doc" / "datasheet_transfer_inl.png").stat().st_size > 0
 
 

@@ -125,8 +125,9 @@ violation on the core.
 
 One item stays on the pending list, `signoff/pending`, which `make test`
 prints: `iref_tolerance`. Without calibration the top of the span at the
-slow corner holds only while iref is at most about 1.0 % low (the 3 sigma
-top lead of 146.1 ns above, at about 139 ns per 1 % of iref). The slope
+slow corner holds only while iref is at most 0.8 % low. That figure takes
+the top lead without mismatch less three sigmas from 61 samples, not the
+16 samples of the span_top row above (datasheet, iref). The slope
 calibration that closes it is not built yet.
 
 ### Other figures of the same run
@@ -338,7 +339,7 @@ The converter is judged with the chip's pins around it, not ideal ones.
 | pin or event | requirement | judged by |
 |---|---|---|
 | power-up | rst_n low for at least 10 us after vdda reaches its value; the first valid pulse then comes 579 clocks after the release | row `startup_error_pct`: ramp slope in the first published frame within 0.1 % of a converter started from its operating point, from every node at 0 V with a plain 2/4 NMOS mirror sink on iref |
-| iref | a sink of 0.9375 uA with compliance down to 0.55 V; the pin sits at 0.58 to 0.83 V and moves about 20 mV from 3.0 to 3.6 V; up to 100 pF on the pin | rows `ramp_supply` and `ripple_code` with the bench's 50 MOhm; datasheet |
+| iref | a sink of 0.9375 uA with compliance down to 0.55 V; the pin sits at 0.58 to 0.83 V and moves about 20 mV from 3.0 to 3.6 V; the pin's capacitance kept small: the benches run it with 1 pF, and with 100 pF the input bias relaxes after power-up instead of starting | rows `ramp_supply` and `ripple_code` with the bench's 50 MOhm, `startup_error_pct` from power-up with 1 pF; datasheet |
 | vstart | 0.3 V from at most 1 kOhm, sinking about 0.94 uA on average (about 13 pC a frame from the array) | rows `span_bottom`, `span_bottom_high`, `zero_030`; `doc/bottom_budget.rst` |
 | vin | at most 1 kOhm; from the charge edge to the next sample anywhere from -0.3 V to vdda + 0.3 V, in cycles 1 to 3 within 0 V to vdda | row `hold_droop`: at most 0.25 LSB with vin stepped to either rail after the hold instant |
 
