@@ -75,3 +75,14 @@ with ``trtol=3``, was stopped before it finished. The stop shows that these
 settings sit close to the edge of what the clock edges allow, so a change of
 the gate netlist can stop the deck again. It then fails loudly, because the
 deck checks that the transient reached the end of the frame.
+
+Time-out with the present gate netlist
+--------------------------------------
+
+With the gate netlist of the frame that samples from charge edge 281, a
+clean-clone CI run at revision e6d199c stopped the power command at its 30
+minute time-out, the only item of that run to fail. The deck that run wrote,
+run alone with the same settings, took 1686 CPU seconds (28.1 minutes) and
+read 23.81 uW, so the budget had no room for a machine shared with the other
+benches. The bench's time-out is now 60 minutes; the deck and its settings
+are unchanged.

@@ -175,7 +175,7 @@ Wall time of each bench's run at typical in the CI run above, where
 | startup | two whole converters with the RTL, one powered up from 0 V | 11.2 min |
 | convert | whole converter with the RTL, five conversions | 10.8 min (10.2 min at slow) |
 | ripple | whole converter with the RTL, four conversions with supply ripple | 9.3 min |
-| power | the converter frame and the control's gate netlist side by side | 17.4 min |
+| power | the converter frame and the control's gate netlist side by side | 28.1 min for the gate netlist's deck alone |
 | model | the model's block decks and the transistor ramp, then the model | 69 s |
 | logic | RTL testbench, and the reset test on the RTL and the synthesised gate netlist in Icarus | under 1 s after synthesis |
 
