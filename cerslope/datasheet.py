@@ -43,9 +43,8 @@ SINK_ROWS = [
     ("slope change from 3.0 to 3.6 V with a plain 2/4 NMOS mirror sink (%)", "sink_slope_change_pct", 3),
 ]
 # 3 sigma top lead and the iref error that it leaves room for, (lead - 10 ns) / 140.4 ns a percent, rounded
-# down. typical and fast: the span row's 16 fixed-seed samples in the clean-clone CI run at revision 3c6becb
-# (9.80 and 18.65 %). slow: the span bench at revision 345fc1d, 251.1 ns without mismatch less three times
-# the sigma of 61 fixed-seed samples, 38.4 ns (0.90 %).
+# down (9.80, 0.90 and 18.65 %); typical and fast from the clean-clone CI run at revision 3c6becb, and the
+# runs behind slow are named in the text under the table
 IREF_ROWS = [
     ["typical", "1386", "16 samples of CI's span row", "9"],
     ["slow", "136", "lead without mismatch less 3 sigmas of 61 samples", "0.8"],
@@ -409,11 +408,12 @@ more over the supply than with the bench's 50 MOhm (0.086, 0.079 and
 Keep the capacitance on the pin small. The rows are judged with 1 pF on
 it. The benches of CI return 50 MOhm to the pin's own operating point,
 and the startup bench powers the converter up with a plain 2/4 NMOS
-mirror sink. No larger capacitance has been run from power-up. 100 pF on the pin fails: after power-up the input bias
-relaxes instead of starting, and the ramp current never settles. The
-common-gate input's gate follows the mirror current, so more mirror
-current pushes more current into the pin, and that loop starts only while
-the sink can pull the pin along with it.
+mirror sink. No larger capacitance has been run from power-up. 100 pF on
+the pin fails: after power-up the input bias relaxes instead of starting,
+and the ramp current never settles. The common-gate input's gate follows
+the mirror current, so more mirror current pushes more current into the
+pin, and that loop starts only while the sink can pull the pin along with
+it.
 
 Without calibration the top of the span needs iref within the accuracy
 below. The 1.50 V comparator must fall at least 10 ns before charge edge
